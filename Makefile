@@ -1,0 +1,56 @@
+CELLS := dor8_1
+CELL ?= dor8_1
+
+PYTHON_SYSTEM ?= python3.11
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+
+BUILD := build
+
+# runs a command and prints how long it took
+TIMED = bash -c 'begin=$$(date +%s); "$$@"; status=$$?; echo "=== step $$0: $$(( $$(date +%s) - begin )) s"; exit $$status'
+
+.PHONY: all venv cells test pytest signoff pending loop clean $(CELLS)
+
+all: cells
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+# one cell: render, draw from the committed placement, finish, abstract
+$(CELLS): %: venv
+	$(PYTHON) -m fendo.render $@ --schematic $(BUILD)/schematic/$@.spice --lclayout $(BUILD)/lclayout/$@.sp
+	$(PYTHON) -m fendo.draw $@ $(BUILD)/lclayout/$@.sp $(BUILD)/raw
+	$(PYTHON) -m fendo.finish $@ $(BUILD)/raw/$@.gds $(BUILD)/gds/$@.gds --schematic $(BUILD)/schematic/$@.spice
+	$(PYTHON) -m fendo.lef $@ $(BUILD)/gds/$@.gds $(BUILD)/lef/$@.lef --schematic $(BUILD)/schematic/$@.spice
+
+cells: $(CELLS)
+
+signoff: cells
+	signoff run signoff/fendo.toml
+
+pytest: venv
+	$(PYTHON) -m pytest -q
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: venv
+	$(TIMED) cells $(MAKE) cells
+	$(TIMED) signoff signoff run signoff/fendo.toml
+	$(TIMED) pytest $(MAKE) pytest
+	@$(MAKE) --no-print-directory pending
+
+loop:
+	@echo "make loop: the sizing loop (python -m fendo.loop $(CELL)) is not built yet; dor8_1 keeps the hand sizing in cells/dor8_1/sizing.toml" >&2
+	@exit 2
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,119 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from fendo.finish import FinishError, ports_of, read_raw, region
+from fendo.render import RenderError, outputs
+from fendo.tech import kit
+from fendo.tech.layers import METAL1, METAL1_PIN, METAL1_TEXT, METAL2, PR_BOUNDARY
+
+POWER = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(Exception):
+    pass
+
+
+def rectangles(shapes):
+    boxes = []
+    for polygon in shapes.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            if not piece.is_box():
+                raise LefError(f"{piece} is not a rectangle")
+            boxes.append(piece.bbox())
+    return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+
+def um(value):
+    return f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+def rect_lines(boxes, indent):
+    return [f"{indent}RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in boxes]
+
+
+def pin_shapes(layout, cell, ports):
+    pins = region(layout, cell, METAL1_PIN).merged()
+    index = layout.find_layer(*METAL1_TEXT)
+    texts = [s.text for s in cell.shapes(index).each() if s.is_text()] if index is not None else []
+    shapes = {}
+    for text in texts:
+        name = text.string
+        if name not in ports:
+            raise LefError(f"label {name} is not a port")
+        hits = [p for p in pins.each() if p.inside(text.trans.disp)]
+        if not hits:
+            raise LefError(f"label {name} is not on a Metal1 pin shape")
+        shapes.setdefault(name, db.Region()).insert(hits[0])
+    missing = [port for port in ports if port not in shapes]
+    if missing:
+        raise LefError(f"no pin for {' '.join(missing)}")
+    return shapes
+
+
+def write_lef(gds, cell_name, ports, output_pins):
+    row = kit.row()
+    layout, cell = read_raw(gds, cell_name)
+    boundary = region(layout, cell, PR_BOUNDARY).bbox()
+    if boundary.empty() or boundary.left != 0 or boundary.bottom != 0:
+        raise LefError(f"{gds} has no outline at the origin")
+    if boundary.height() != row.row_height or boundary.width() % row.site_width:
+        raise LefError(f"{gds} is {boundary.width()} by {boundary.height()} nm, not whole sites of the row")
+
+    pins = pin_shapes(layout, cell, ports)
+    metal1 = region(layout, cell, METAL1)
+    pinned = db.Region()
+    for shapes in pins.values():
+        pinned += shapes
+    obstruction1 = metal1 - pinned
+    obstruction2 = region(layout, cell, METAL2)
+
+    lines = [
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        f"MACRO {cell_name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell_name} 0 0 ;",
+        f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {row.site_name} ;",
+    ]
+    for name in ports:
+        if name in POWER:
+            head = ["    DIRECTION INOUT ;", f"    USE {POWER[name]} ;", "    SHAPE ABUTMENT ;"]
+        else:
+            direction = "OUTPUT" if name in output_pins else "INPUT"
+            head = [f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
+        lines += [f"  PIN {name}", *head, "    PORT", "      LAYER Metal1 ;",
+                  *rect_lines(rectangles(pins[name]), "        "), "    END", f"  END {name}"]
+    lines.append("  OBS")
+    for layer_name, shapes in (("Metal1", obstruction1), ("Metal2", obstruction2)):
+        if not shapes.is_empty():
+            lines += [f"    LAYER {layer_name} ;", *rect_lines(rectangles(shapes), "      ")]
+    lines += ["  END", f"END {cell_name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m fendo.lef")
+    parser.add_argument("cell")
+    parser.add_argument("gds")
+    parser.add_argument("out")
+    parser.add_argument("--schematic", required=True)
+    args = parser.parse_args(argv)
+    try:
+        text = write_lef(args.gds, args.cell, ports_of(args.schematic, args.cell), outputs(args.cell))
+    except (LefError, FinishError, RenderError, kit.KitError) as error:
+        print(f"lef: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,48 @@
+import klayout.db as db
+import pytest
+
+from conftest import ROOT, built
+from fendo import draw
+
+LOG_DONE = """\
+2026-01-01 00:00:00       pathfinder     INFO: Routing iteration 0
+2026-01-01 00:00:01       pathfinder     INFO: Routing iteration 1
+2026-01-01 00:00:02       pathfinder     INFO: Global routing done in 1 iterations
+2026-01-01 00:00:03       pathfinder     INFO: Routing iteration 0
+2026-01-01 00:00:03       pathfinder     INFO: Global routing done in 0 iterations
+"""
+
+
+def test_route_record_counts_the_signal_routing():
+    assert draw.route_record(LOG_DONE) == {"converged": True, "iterations": 2}
+
+
+def test_route_record_of_a_router_that_gave_up():
+    log = "\n".join(f"x pathfinder INFO: Routing iteration {i}" for i in range(100))
+    assert draw.route_record(log) == {"converged": False, "iterations": 100}
+
+
+def test_route_record_of_an_empty_log():
+    assert draw.route_record("") == {"converged": False, "iterations": 0}
+
+
+def test_missing_placement_fails(tmp_path):
+    with pytest.raises(draw.DrawError, match="no placement"):
+        draw.draw("dor8_1", built("lclayout/dor8_1.sp"), tmp_path, tmp_path / "none.json")
+
+
+def layers(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    return {(info.layer, info.datatype): db.Region(cell.begin_shapes_rec(index))
+            for index, info in zip(layout.layer_indexes(), layout.layer_infos())}
+
+
+def test_dor8_1_draws_the_same_twice(tmp_path):
+    first = built("raw/dor8_1.gds")
+    draw.draw("dor8_1", built("lclayout/dor8_1.sp"), tmp_path, ROOT / "cells/dor8_1/placement.json")
+    one, two = layers(first), layers(tmp_path / "dor8_1.gds")
+    assert one.keys() == two.keys()
+    for key in one:
+        assert (one[key] ^ two[key]).is_empty(), f"layer {key} differs"

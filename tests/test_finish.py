@@ -1,0 +1,106 @@
+import klayout.db as db
+import pytest
+
+from conftest import ROOT, built
+from fendo import finish
+from fendo.tech import kit
+from fendo.tech.layers import ACTIV, METAL1, METAL1_PIN, METAL1_TEXT, NWELL, PR_BOUNDARY, PSD
+
+MIN_AREA = 90000
+SPACE = 180
+GRID = 5
+
+
+def region(boxes):
+    shapes = db.Region()
+    for box in boxes:
+        shapes.insert(box)
+    return shapes
+
+
+def test_pad_at_the_minimum_area_is_kept():
+    pad = db.Region(db.Box(0, 0, 300, 300))
+    assert (finish.grow_to_area(pad, MIN_AREA, SPACE, GRID) ^ pad).is_empty()
+
+
+def test_pad_just_under_the_minimum_area_grows_to_it():
+    pad = db.Region(db.Box(0, 0, 300, 295))
+    grown = finish.grow_to_area(pad, MIN_AREA, SPACE, GRID)
+    assert MIN_AREA <= grown.area() <= MIN_AREA + 2 * 300 * GRID
+    assert grown.bbox().width() == 300 or grown.bbox().height() == 295
+
+
+def test_pad_grows_away_from_a_neighbour_in_either_order():
+    pad = db.Box(0, 0, 260, 260)
+    neighbour = db.Box(0, 260 + SPACE, 260, 800)
+    for shapes in ([pad, neighbour], [neighbour, pad]):
+        grown = finish.grow_to_area(region(shapes), MIN_AREA, SPACE, GRID)
+        small = [p for p in grown.each() if p.bbox().bottom == 0 or p.bbox().top < 440][0]
+        assert small.area() >= MIN_AREA
+        assert small.bbox().top <= 260
+
+
+def test_pad_with_no_room_fails():
+    pad = db.Box(0, 0, 260, 260)
+    walls = [db.Box(-1000, 260 + SPACE, 1000, 1000), db.Box(-1000, -1000, 1000, -SPACE),
+             db.Box(260 + SPACE, -SPACE, 1000, 260 + SPACE), db.Box(-1000, -SPACE, -SPACE, 260 + SPACE)]
+    with pytest.raises(finish.FinishError, match="no room"):
+        finish.grow_to_area(region([pad, *walls]), MIN_AREA, SPACE, GRID)
+
+
+def test_missing_raw_layout_fails(tmp_path):
+    with pytest.raises(finish.FinishError):
+        finish.finish(tmp_path / "none.gds", "dor8_1", tmp_path / "out.gds", ["A0"])
+
+
+def test_garbled_raw_layout_fails(tmp_path):
+    raw = tmp_path / "raw.gds"
+    raw.write_bytes(b"\x00\x06\x00\x02garbage")
+    with pytest.raises(finish.FinishError):
+        finish.finish(raw, "dor8_1", tmp_path / "out.gds", ["A0"])
+
+
+def test_raw_layout_without_a_label_fails(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("dor8_1")
+    cell.shapes(layout.layer(*PR_BOUNDARY)).insert(db.Box(0, 0, 1260, 3780))
+    cell.shapes(layout.layer(*METAL1)).insert(db.Box(300, 1000, 600, 1300))
+    raw = tmp_path / "raw.gds"
+    layout.write(str(raw))
+    with pytest.raises(finish.FinishError, match="no pin label for A0"):
+        finish.finish(raw, "dor8_1", tmp_path / "out.gds", ["A0", "VDD", "VSS"])
+
+
+def layer_box(layout, cell, spec):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*spec))).bbox()
+
+
+def test_finished_dor8_1_meets_the_kit_row():
+    row = kit.row()
+    layout = db.Layout()
+    layout.read(str(built("gds/dor8_1.gds")))
+    cell = layout.cell("dor8_1")
+    outline = layer_box(layout, cell, PR_BOUNDARY)
+    width = outline.width()
+    assert outline.left == 0 and outline.bottom == 0 and outline.height() == 3780
+    assert width % 480 == 0
+    assert layer_box(layout, cell, NWELL) == db.Box(-240, 1750, width + 240, 4170)
+    psd = db.Region(cell.begin_shapes_rec(layout.layer(*PSD)))
+    assert sorted(p.bbox().bottom for p in psd.each()) == [-180, 1760]
+    activ = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV)))
+    assert activ.interacting(db.Region(db.Box(0, -150, width, 150))).bbox().bottom == row.vss_tie[0]
+    labels = {s.text.string for s in cell.shapes(layout.layer(*METAL1_TEXT)).each() if s.is_text()}
+    assert labels == {f"A{i}" for i in range(8)} | {"CLK", "Z", "VDD", "VSS"}
+    assert not db.Region(cell.begin_shapes_rec(layout.layer(*METAL1_PIN))).is_empty()
+
+
+def test_ports_of_reads_the_schematic():
+    assert finish.ports_of(ROOT / "cells/dor8_1/dor8_1.spice", "dor8_1")[-4:] == ["CLK", "Z", "VDD", "VSS"]
+
+
+def test_ports_of_a_missing_cell_fails(tmp_path):
+    path = tmp_path / "a.spice"
+    path.write_text(".subckt other A Z VDD VSS\n.ends\n")
+    with pytest.raises(finish.FinishError):
+        finish.ports_of(path, "dor8_1")

@@ -1,0 +1,43 @@
+# Fendo
+
+Fendo is a library of domino and clocked standard cells for IHP SG13G2. Each cell is rendered from a transistor-level template and a sizing point, laid out by LibreCell's lclayout with Fendo's own SG13G2 technology file, finished with klayout.db (rails, ties, wells, implants, pins and outline at the kit's row edges), abstracted to LEF and judged by `signoff`. The cells sit in the kit's 3.78 um `CoreSite` rows and abut `sg13g2_stdcell` cells.
+
+The first cell is `dor8_1`, the footed 8-input domino OR (`Z = CLK & (A0 | ... | A7)`).
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make loop` | the sizing loop on its default cell, `dor8_1` (`make loop CELL=...` for another); the loop is not built yet, so the command stops with a message saying so |
+| `make test` | sets up `.venv`, rebuilds every cell from source, runs `signoff run signoff/fendo.toml`, runs the tests and prints `signoff/pending` |
+
+Both commands do their own set-up on a fresh machine. `bash .ci/run` is what CI runs; it checks the machine's tools, installs the Python environment and calls `make test`.
+
+## Sign-off
+
+`signoff` is a tool that the project needs. It judges the built views (DRC and LVS in the kit's decks, abutment, extraction, LEF, originality and, as they come, Liberty, arcs and the specification rows) and ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and such a library is not released.
+
+## Dependencies
+
+| Package | Use | Where |
+|---|---|---|
+| lclayout 0.0.18 | transistor placement and routing | `.venv` (Python 3.11) |
+| klayout 0.29.12 | layout finishing and LEF | `.venv` |
+| numpy, scipy, ortools, jinja2, liberty-parser, pytest | templates, tests, later parts | `.venv` |
+| signoff, KLayout 0.30.8, Magic, Netgen, ngspice 45 | sign-off | the machine's own |
+| IHP SG13G2 0.3.0 | the kit, under `$PDK_ROOT` (default `/opt/pdk`) | the machine's own |
+
+The Python module `klayout` is pinned to 0.29.12 because lclayout 0.0.18 fails in its post-processing under 0.30 (`fill_all_notches` cannot convert a `PolygonWithProperties`). `signoff` keeps the machine's own KLayout 0.30.8, which is a separate program.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `fendo/tech/kit.py` | the kit's row measured from `sg13g2_stdcell.lef` and `.gds`, and its rule values |
+| `fendo/tech/sg13g2.py` | lclayout's technology file, built from those measurements and rules |
+| `fendo/templates/` | cell templates; each renders the schematic and lclayout's deck |
+| `fendo/render.py`, `draw.py`, `finish.py`, `lef.py` | the build of one cell |
+| `cells/CELL/` | sizing, placement, schematic, Verilog model and LEF of a cell |
+| `signoff/` | sign-off configuration, specification and the pending list |
+| `doc/` | the layout study and the design review |
+| `build/` | everything built; never committed |
