@@ -11,7 +11,7 @@ BUILD := build
 # runs a command and prints how long it took
 TIMED = bash -c 'begin=$$(date +%s); "$$@"; status=$$?; echo "=== step $$0: $$(( $$(date +%s) - begin )) s"; exit $$status'
 
-.PHONY: all venv cells test pytest signoff pending loop clean $(CELLS)
+.PHONY: all venv cells views place test pytest signoff area pending loop clean $(CELLS)
 
 all: cells
 
@@ -32,11 +32,27 @@ $(CELLS): %: venv
 
 cells: $(CELLS)
 
+# copy freshly built schematics and abstracts over the committed ones
+views: cells
+	for cell in $(CELLS); do \
+		cp $(BUILD)/schematic/$$cell.spice cells/$$cell/$$cell.spice; \
+		cp $(BUILD)/lef/$$cell.lef cells/$$cell/$$cell.lef; \
+	done
+
+# lclayout's own placer, for a cell that it can place; the result is committed
+place: venv
+	$(PYTHON) -m fendo.render $(CELL) --schematic $(BUILD)/schematic/$(CELL).spice --lclayout $(BUILD)/lclayout/$(CELL).sp
+	$(PYTHON) -m fendo.draw $(CELL) $(BUILD)/lclayout/$(CELL).sp $(BUILD)/place --place
+
 signoff: cells
 	signoff run signoff/fendo.toml
 
 pytest: venv
 	$(PYTHON) -m pytest -q
+
+# stands in for the spec check's area row, which measures every layer's bounding box
+area: venv
+	for cell in $(CELLS); do $(PYTHON) -m fendo.area $$cell || exit 1; done
 
 pending:
 	@echo "signoff/pending:"
@@ -45,6 +61,7 @@ pending:
 test: venv
 	$(TIMED) cells $(MAKE) cells
 	$(TIMED) signoff signoff run signoff/fendo.toml
+	$(TIMED) area $(MAKE) area
 	$(TIMED) pytest $(MAKE) pytest
 	@$(MAKE) --no-print-directory pending
 

@@ -30,13 +30,13 @@ The plan of the Fendo library and its encoder block was read before any design w
    * - 4
      - CI was to build the central cells, route the block and then build the other cells. The block instantiates all core cells, so a fresh clone has no GDS or LEF for eight of them when the block is routed, and CI fails on every landing.
      - serious
-     - All listed cells are drawn and extracted before the block. Cells join the library in the mission's order, and until a cell exists the block uses a kit cell of the same function, with a pending row.
+     - All listed cells are drawn and extracted before the block. Cells join the library in the order of the design, and until a cell exists the block uses a kit cell of the same function, with a pending row.
      - ``.ci/run`` on a clean clone, with the first cell (``dor8_1``).
    * - 5
      - The budget allowed about 2 core-minutes per cell and 2 minutes per loop point. The lclayout router ran for over 10 minutes on ``dor8_1`` without converging (about 2 s per iteration), and ``dpe8_1`` has about nine times the work per iteration. Every loop point would fail routing, and each ``dpe8_1`` fault would redraw the cell.
      - serious
      - The first cell measures the router on the real technology file, and the budget is rewritten from that measurement. ``dpe`` cells may be drawn as lclayout slices, and the ``dpe8_1`` faults rerun only ``finish`` on the raw GDS.
-     - Router iterations and time in the router study of ``doc/layout.rst`` and the step times printed by ``.ci/run`` come with the first cell. The ``dpe8_1`` slices come with the ``dpe`` cells.
+     - Router iterations and time in the router study of the Layout document and the step times printed by ``.ci/run`` come with the first cell. The ``dpe8_1`` slices come with the ``dpe`` cells.
    * - 6
      - The loop had to visit all points in the site class of the best point. Nearly all single-finger points of ``dor8_1`` have 10 columns and 12 sites, which means 50 to 100 drawn points and as many minutes on 2 cores.
      - serious
@@ -91,7 +91,7 @@ The plan of the Fendo library and its encoder block was read before any design w
      - The noise margin is signed off only at tt and ss, but the leakage of eight parallel pull-downs at the noise level is worst at ff and 125 C. A keeper that just passes at tt and ss may let ``dor8_1`` give a false 1 on fast, hot silicon.
      - serious
      - The ff_hot corner (mos_ff, 1.32 V, 125 C) becomes a required corner of the margin row, both in the choice of the loop and in sign-off.
-     - The margin row of ``dor8_1`` comes with its characterisation, and the case stands in the pending list until then. A schematic run of the margin bench at tt, ss and ff_hot is recorded in the pending list's reason.
+     - A schematic run of ``tests/cases/dor8_1_margin_corners.sp`` on 2026-12-19, with the hand sizing of ``dor8_1``, gave 579 mV at tt, 519 mV at ss and 625 mV at ff_hot, so ff_hot does not bind for this keeper. It stays required because the loop may choose a weaker one. The margin row gets the corner with its bench, in the characterisation of ``dor8_1``, and the case stands in the pending list until then.
    * - 17
      - The two ``dpe`` constraint runs move P0 near the falling edge of CLK and watch EP7, but an early P0 there disturbs EP0 rather than EP7, and setup is never exercised. Setup fails at the rising edge, where P0 rising just before CLK leaves !P0 high and EP7 rises falsely.
      - serious

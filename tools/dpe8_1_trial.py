@@ -49,22 +49,19 @@ def strips():
     for bit in range(BITS - 1):
         after = bit + 1
         chain = (f"DYN{bit}", f"SEL{bit}", f"C{bit}", f"SKIP{bit}", f"C{after}")
+
+        # the last chain also carries SEL7, so the pMOS row steps one column to stay aligned
         if after == BITS - 1:
             chain += (f"SEL{after}", f"DYN{after}")
+            pmos.append(None)
+
         nmos += [chain, None, (f"NP{bit}", f"INVN{bit}", "VSS", f"ZN{after}", f"EP{after}"), None]
+        pmos += [(f"NP{bit}", f"INVP{bit}", "VDD", f"ZP{after}", f"EP{after}"), None,
+                 ("VDD", f"KEEP{after}", f"DYN{after}", f"PRE{after}", "VDD"), None]
 
-    # the last two bits share one pMOS strip, because the nMOS row leaves no room for a break
-    for bit in range(BITS - 2):
-        after = bit + 1
-        pmos += [(f"NP{bit}", f"INVP{bit}", "VDD", f"ZP{after}", f"EP{after}"), None]
-        if after < BITS - 2:
-            pmos += [("VDD", f"KEEP{after}", f"DYN{after}", f"PRE{after}", "VDD"), None]
-    last, other = BITS - 1, BITS - 2
-    pmos.append((f"NP{other}", f"INVP{other}", "VDD", f"KEEP{other}", f"DYN{other}", f"PRE{other}", "VDD",
-                 f"PRE{last}", f"DYN{last}", f"KEEP{last}", "VDD", f"ZP{last}", f"EP{last}"))
-
-    while nmos[-1] is None:
-        nmos.pop()
+    for row in (nmos, pmos):
+        while row[-1] is None:
+            row.pop()
     return {"nmos": nmos, "pmos": pmos}
 
 

@@ -5,7 +5,7 @@ MACRO dor8_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dor8_1 0 0 ;
-  SIZE 7.2 BY 3.78 ;
+  SIZE 6.72 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A0
@@ -13,7 +13,7 @@ MACRO dor8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.025 1.95 5.325 2.25 ;
+        RECT 4.71 1.95 5.01 2.25 ;
     END
   END A0
   PIN A1
@@ -21,7 +21,7 @@ MACRO dor8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.505 1.95 2.805 2.25 ;
+        RECT 2.31 1.95 2.61 2.25 ;
     END
   END A1
   PIN A2
@@ -29,7 +29,7 @@ MACRO dor8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.875 1.53 2.175 1.83 ;
+        RECT 1.71 1.32 2.01 1.62 ;
     END
   END A2
   PIN A3
@@ -37,7 +37,7 @@ MACRO dor8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.395 1.95 4.695 2.25 ;
+        RECT 4.11 1.95 4.41 2.25 ;
     END
   END A3
   PIN A4
@@ -45,7 +45,7 @@ MACRO dor8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.135 1.95 3.435 2.25 ;
+        RECT 2.91 1.95 3.21 2.25 ;
     END
   END A4
   PIN A5
@@ -53,7 +53,7 @@ MACRO dor8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.765 1.95 4.065 2.25 ;
+        RECT 3.51 1.95 3.81 2.25 ;
     END
   END A5
   PIN A6
@@ -61,7 +61,7 @@ MACRO dor8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.6 1.32 6.9 1.62 ;
+        RECT 5.91 1.95 6.21 2.25 ;
     END
   END A6
   PIN A7
@@ -69,7 +69,7 @@ MACRO dor8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.655 1.95 5.955 2.25 ;
+        RECT 5.31 1.95 5.61 2.25 ;
     END
   END A7
   PIN CLK
@@ -77,7 +77,7 @@ MACRO dor8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.245 1.53 1.545 1.83 ;
+        RECT 1.11 1.32 1.41 1.62 ;
     END
   END CLK
   PIN Z
@@ -85,7 +85,7 @@ MACRO dor8_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.3 0.68 0.6 0.98 ;
+        RECT 0.21 0.63 0.51 0.93 ;
     END
   END Z
   PIN VDD
@@ -94,7 +94,7 @@ MACRO dor8_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 7.2 4 ;
+        RECT 0 3.56 6.72 4 ;
     END
   END VDD
   PIN VSS
@@ -103,74 +103,68 @@ MACRO dor8_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 7.2 0.22 ;
+        RECT 0 -0.22 6.72 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1 0.22 1.16 0.48 ;
-      RECT 0.93 0.48 1.23 0.78 ;
-      RECT 1.56 0.68 1.86 0.98 ;
-      RECT 2.19 0.68 2.49 0.98 ;
-      RECT 2.82 0.68 3.12 0.98 ;
-      RECT 3.45 0.68 3.75 0.98 ;
-      RECT 4.08 0.68 4.38 0.98 ;
-      RECT 4.71 0.68 5.01 0.98 ;
-      RECT 5.34 0.68 5.64 0.98 ;
-      RECT 5.97 0.68 6.27 0.98 ;
-      RECT 6.6 0.68 6.9 0.98 ;
-      RECT 2.89 0.98 3.05 1.39 ;
-      RECT 4.15 0.98 4.31 1.39 ;
-      RECT 5.41 0.98 5.57 1.32 ;
-      RECT 5.34 1.32 5.64 1.62 ;
-      RECT 2.89 1.39 5.34 1.55 ;
-      RECT 0.615 1.53 0.915 1.83 ;
-      RECT 0.37 1.6 0.615 1.74 ;
-      RECT 0.3 1.74 0.615 1.83 ;
-      RECT 0.3 1.83 0.6 2.04 ;
-      RECT 0.93 2.16 1.23 2.23 ;
-      RECT 1.875 2.16 2.175 2.37 ;
-      RECT 0.93 2.23 1.875 2.37 ;
-      RECT 0.3 2.3 0.6 2.37 ;
-      RECT 0.3 2.37 1.875 2.39 ;
-      RECT 1.875 2.37 2.175 2.46 ;
-      RECT 0.3 2.39 0.6 2.6 ;
-      RECT 0.6 2.39 1.23 2.46 ;
-      RECT 0.6 2.46 1.16 2.53 ;
-      RECT 1.56 2.8 1.86 3.1 ;
-      RECT 0.93 3 1.23 3.3 ;
-      RECT 2.19 3 2.49 3.3 ;
-      RECT 1 3.3 1.16 3.56 ;
-      RECT 2.26 3.3 2.42 3.56 ;
+      RECT 0.88 0.22 1.04 0.48 ;
+      RECT 0.81 0.48 1.11 0.78 ;
+      RECT 2.01 0.63 2.31 0.93 ;
+      RECT 3.21 0.63 3.51 0.93 ;
+      RECT 4.41 0.63 4.71 0.93 ;
+      RECT 5.61 0.63 5.91 0.93 ;
+      RECT 2.61 0.68 2.91 0.98 ;
+      RECT 3.81 0.68 4.11 0.98 ;
+      RECT 5.01 0.68 5.31 0.98 ;
+      RECT 6.21 0.68 6.51 0.98 ;
+      RECT 1.41 0.69 1.71 0.99 ;
+      RECT 2.68 0.98 2.84 1.32 ;
+      RECT 3.88 0.98 4.04 1.39 ;
+      RECT 5.08 0.98 5.24 1.39 ;
+      RECT 6.28 0.98 6.44 1.55 ;
+      RECT 2.61 1.32 2.91 1.39 ;
+      RECT 2.61 1.39 2.91 1.62 ;
+      RECT 2.91 1.39 6.28 1.55 ;
+      RECT 0.51 1.95 0.81 2.18 ;
+      RECT 0.81 2.02 1.11 2.18 ;
+      RECT 1.11 2.02 1.34 2.16 ;
+      RECT 1.11 2.16 1.41 2.46 ;
+      RECT 0.51 2.18 0.81 2.25 ;
+      RECT 0.21 2.58 0.51 2.88 ;
+      RECT 3.81 2.79 4.11 3.09 ;
+      RECT 1.41 2.8 1.71 3.1 ;
+      RECT 0.81 3 1.11 3.3 ;
+      RECT 2.01 3.08 2.31 3.38 ;
+      RECT 0.88 3.3 1.04 3.56 ;
+      RECT 2.08 3.38 2.24 3.56 ;
     LAYER Metal2 ;
-      RECT 1.61 0.11 6.65 0.31 ;
-      RECT 6.65 0.11 6.85 0.68 ;
-      RECT 1.61 0.31 1.81 0.68 ;
-      RECT 0.3 0.68 0.6 0.93 ;
-      RECT 1.56 0.68 1.86 0.98 ;
-      RECT 2.19 0.68 2.49 0.73 ;
-      RECT 3.45 0.68 3.75 0.73 ;
-      RECT 4.71 0.68 5.01 0.73 ;
-      RECT 5.97 0.68 6.27 0.98 ;
-      RECT 6.6 0.68 6.9 0.98 ;
-      RECT 0.6 0.73 1.18 0.93 ;
-      RECT 2.19 0.73 5.97 0.93 ;
-      RECT 0.3 0.93 0.6 0.98 ;
-      RECT 0.98 0.93 1.18 2.16 ;
-      RECT 2.19 0.93 2.755 0.98 ;
-      RECT 3.45 0.93 3.75 0.98 ;
-      RECT 4.71 0.93 5.01 0.98 ;
-      RECT 2.555 0.98 2.755 3.05 ;
-      RECT 6.65 0.98 6.85 1.57 ;
-      RECT 5.34 1.32 5.64 1.37 ;
-      RECT 5.34 1.37 5.64 1.62 ;
-      RECT 5.64 1.37 6.65 1.57 ;
-      RECT 0.3 1.74 0.6 2.04 ;
-      RECT 0.35 2.04 0.55 2.85 ;
-      RECT 0.93 2.16 1.23 2.46 ;
-      RECT 1.56 2.8 1.86 2.85 ;
-      RECT 0.35 2.85 2.555 3.05 ;
-      RECT 1.56 3.05 1.86 3.1 ;
+      RECT 0.21 0.63 0.51 0.93 ;
+      RECT 2.01 0.63 2.31 0.68 ;
+      RECT 3.21 0.63 3.51 0.68 ;
+      RECT 4.41 0.63 4.71 0.68 ;
+      RECT 5.61 0.63 5.91 0.93 ;
+      RECT 2.01 0.68 5.61 0.88 ;
+      RECT 1.41 0.69 1.71 0.99 ;
+      RECT 2.01 0.88 2.31 0.93 ;
+      RECT 3.21 0.88 3.51 0.93 ;
+      RECT 4.41 0.88 4.71 0.93 ;
+      RECT 0.26 0.93 0.46 2.58 ;
+      RECT 3.26 0.93 3.46 2.85 ;
+      RECT 1.46 0.99 1.66 1.37 ;
+      RECT 2.61 1.32 2.91 1.62 ;
+      RECT 1.46 1.37 2.61 1.57 ;
+      RECT 1.11 2.16 1.41 2.46 ;
+      RECT 1.41 2.21 1.66 2.46 ;
+      RECT 1.46 2.46 1.66 2.8 ;
+      RECT 0.21 2.58 0.51 2.88 ;
+      RECT 3.81 2.79 4.11 3.09 ;
+      RECT 1.41 2.8 1.71 2.85 ;
+      RECT 1.41 2.85 1.71 3.1 ;
+      RECT 1.71 2.85 3.46 3.05 ;
+      RECT 0.26 2.88 0.46 3.47 ;
+      RECT 3.86 3.09 4.06 3.67 ;
+      RECT 0.26 3.47 3.86 3.67 ;
   END
 END dor8_1
 

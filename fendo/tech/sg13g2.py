@@ -6,10 +6,10 @@ from lclayout.writer.gds_writer import GdsWriter
 from fendo.tech import kit
 from fendo.tech.layers import *
 
-GATE_PITCH = 630
-GRID_X = 210
+GATE_PITCH = 600
+GRID_X = 300
 GRID_Y = 210
-GRID_Y_OFFSET = 105
+GRID_Y_OFFSET = 0
 
 GATE_LENGTH = 130
 

@@ -1,0 +1,149 @@
+Layout
+======
+
+Every cell is drawn by lclayout 0.0.18 from a placement committed in ``cells/CELL/placement.json`` and Fendo's own technology file ``fendo/tech/sg13g2.py``. ``fendo.finish`` then adds what lclayout does not draw at the kit's row edges, and ``fendo.lef`` writes the abstract from the finished GDS. The figures below are from runs on this machine on 2026-12-19, with the run folders named where they matter.
+
+Technology file
+---------------
+
+The technology file takes the row from ``fendo.tech.kit``, which measures it from the kit's ``sg13g2_stdcell.lef`` and ``sg13g2_stdcell.gds``, and the rule values from the kit's ``sg13g2_tech_default.json``. Nothing in it is typed twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Source
+   * - Gate pitch
+     - 0.60 um
+     - the smallest pitch at which ``dor8_1`` routed (study below)
+   * - Routing grid
+     - 0.30 um across, 0.21 um up, first row on y = 0
+     - study below
+   * - nMOS active
+     - from y = 0.48 um up
+     - pSD of the substrate tie (0.18 um) plus pSD.j (0.30 um)
+   * - pMOS active
+     - up to y = 3.30 um
+     - pSD over the pMOS (3.60 um) less pSD.i (0.30 um)
+   * - Widest device in one finger
+     - 0.66 um nMOS, 0.94 um pMOS
+     - NW.d and NW.c from the NWell edge at 1.75 um, less room for a gate contact (Cnt.e plus Cnt.a)
+   * - Contact and via pads
+     - 0.30 um square on Metal1, Metal2 and GatPoly
+     - M1.d (0.09 um2) on Metal1, Cnt.d on GatPoly
+   * - Routing layers
+     - GatPoly, Metal1, Metal2
+     - GatPoly is needed to reach the gates of the inner columns
+   * - Rails and pins
+     - Metal1
+     - the kit's row
+
+lclayout keeps two wires apart by their width, but it does not hold the pads of its contacts and vias to the spacing rules. The first finished layouts failed Gat.b, M1.b and M2.b at pads that sat diagonally close to a wire or another pad. The technology file therefore gives each routing layer the spacing that a pad would need (M1.b plus the difference between pad and wire width, and likewise for Metal2 and GatPoly), so no pad can come closer than the rule. Wires on one track are then further apart than the rule requires, which costs routing room.
+
+lclayout's own well taps are disabled by an enclosure that no well can meet, because ``fendo.finish`` draws the kit's tie strips under the rails. The pads are given the minimum Metal1 area directly, because lclayout's minimum-area repair reported its constraints unsatisfiable on every run. The channel type comes from the model name's first letter, so lclayout's deck names the models ``nmos`` and ``pmos`` while the schematic keeps ``sg13_lv_nmos`` and ``sg13_lv_pmos``. ``power_layer`` is a list. lclayout's own LEF writer is not used, so ``obstruction_layers`` is not needed.
+
+Repeatable draws
+----------------
+
+Two draws of the same inputs at a 0.63 um pitch, started together, ended differently: one failed after 100 iterations and the other converged after 62 (run folders ``s630`` and ``s630r``). lclayout's router breaks ties in set and memory order. ``fendo.draw`` therefore runs lclayout with ``PYTHONHASHSEED=0`` under ``setarch --addr-no-randomize``. With both, two draws at 0.60 um converged after 30 iterations each and gave the same geometry, and a third draw from another folder with other file names and environment did the same. ``tests/test_draw.py`` draws ``dor8_1`` a second time in every CI run and compares every layer with the first draw.
+
+Router study
+------------
+
+All runs route ``dor8_1`` from a placement made by lclayout's own placer (10 columns, 11 pitches wide), with an iteration limit of 60 or 100. An iteration is one pass of lclayout's PathFinder over every signal net. The sizing of the trial deck was footer 0.9 um, pull-downs 0.5 um, keeper 0.3 um, precharge 0.5 um and output inverter 0.5 um and 1.0 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate pitch
+     - Grid across
+     - Technology file
+     - Result
+     - Width, sites
+   * - 0.63 um
+     - 0.21 um
+     - grid rows offset by 0.105 um
+     - blocked before the first iteration (the dynamic node had no free path); the same at 0.66 um and 0.72 um
+     - 
+   * - 0.63 um
+     - 0.21 um
+     - grid rows on y = 0, no pad spacing
+     - converged after 1 iteration in 64 s; not run through the kit's deck
+     - 7.20 um, 15
+   * - 0.60 um
+     - 0.20 um
+     - grid rows on y = 0, no pad spacing
+     - converged after 1 iteration in 68 s; Gat.b, M1.b, M2.b in the kit's deck
+     - 6.72 um, 14
+   * - 0.63 um
+     - 0.21 um
+     - pad spacing
+     - converged after 52 iterations in 352 s; M1.b and V1.b in the kit's deck
+     - 7.20 um, 15
+   * - 0.63 um
+     - 0.315 um
+     - pad spacing
+     - converged after 40 iterations in 136 s; clean in the kit's deck
+     - 7.20 um, 15
+   * - 0.60 um
+     - 0.30 um
+     - pad spacing, fixed seed
+     - converged after 30 iterations in 111 s; clean in the kit's deck
+     - 6.72 um, 14
+   * - 0.57 um
+     - 0.285 um
+     - pad spacing
+     - not converged after 100 iterations
+     - 6.72 um, 14
+   * - 0.54 um
+     - 0.27 um or 0.18 um
+     - pad spacing, fixed seed
+     - not converged after 100 iterations; at 0.27 um also not after 220
+     - 6.24 um, 13
+   * - 0.51 um
+     - 0.255 um or 0.17 um
+     - pad spacing, fixed seed
+     - not converged after 100 iterations
+     - 5.76 um, 12
+   * - 0.54 um and 0.51 um
+     - half the pitch
+     - pad spacing, fixed seed, 0.18 um grid up
+     - not converged after 100 iterations
+     - 
+
+An iteration took 2 to 3 s at every pitch, and the router's peak memory was about 260 MB. A grid of half the gate pitch routed where a third of the pitch did not, once pads were spaced.
+
+The committed ``dor8_1`` (hand sizing of ``cells/dor8_1/sizing.toml``) converged after 69 iterations in 190 s, well inside the limit of 100, and is 14 sites wide (6.72 um, 25.40 um2). The smallest kit equivalent, two ``sg13g2_nor4_1`` and one ``sg13g2_nand2_1``, is 16 sites. lclayout's placer gave the final deck another placement, which did not converge at 0.60 um within 100 iterations but did at 0.63 um after 39. The committed placement is the one that the placer found for the trial deck, which has the same devices and nets, with the device names of the template.
+
+dpe8_1 trial
+------------
+
+``tools/dpe8_1_trial.py`` writes the 63-device ``dpe8_1`` deck and a placement of Fendo's own in lclayout's placement-file format (46 columns), because lclayout's placers cannot place a cell of this size. With the technology file above and the limit of 100 iterations, lclayout stopped before the first iteration, because the gate terminal of the keeper of EP6 had no free path left once the nodes reserved for its neighbours were removed. The run took 26 s at 365 MB peak (``build/dpe8_1_trial``). The placement is still being worked on, and ``dpe8_1`` stays on the pending list until it is drawn, whole or in slices joined by klayout.db.
+
+CI budget
+---------
+
+The draw line of the budget is rewritten from these counts. One draw of ``dor8_1`` is about 190 s, and CI draws it twice (the build and the repeatability test). For ten cells, the draw line assumes the same 100-iteration limit for each and about four minutes a cell on one core, run two at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 2 cores
+   * - install the Python environment
+     - 4 min
+   * - draw and finish ``dor8_1``, with its second draw in the tests
+     - 7 min
+   * - draw and finish ten cells, two at a time
+     - 20 min
+   * - ``signoff run`` of ``dor8_1`` (drawn checks and logic)
+     - 1 min
+   * - characterise ten cells at two corners
+     - 10 min
+   * - place and route both blocks
+     - 7 min
+   * - pytest
+     - 4 min
+
+The ten-cell total does not fit in 60 minutes together with the block yet, so the draw line is the one to cut, by fewer iterations from better placements.
