@@ -59,10 +59,10 @@ pending:
 	@cat signoff/pending
 
 test: venv
-	$(TIMED) cells $(MAKE) cells
-	$(TIMED) signoff signoff run signoff/fendo.toml
-	$(TIMED) area $(MAKE) area
-	$(TIMED) pytest $(MAKE) pytest
+	@$(TIMED) cells $(MAKE) cells
+	@$(TIMED) signoff signoff run signoff/fendo.toml
+	@$(TIMED) area $(MAKE) area
+	@$(TIMED) pytest $(MAKE) pytest
 	@$(MAKE) --no-print-directory pending
 
 loop:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the Fendo library and its encoder block was read before any design work by three reviewers with no part in it, each looking for one kind of failure (ordinary operation, limits and mode changes, or budgets). Two more findings came from trial runs of lclayout, and four more cases came from a second reading of the plan and the specification, in which nothing was simulated.
+The architecture of the Fendo library and its encoder block was read before any design work by three reviewers with no part in it, each looking for one kind of failure (ordinary operation, limits and mode changes, or budgets). Two more findings came from trial runs of lclayout, and four more cases came from a second reading of the architecture and the specification, in which nothing was simulated.
 
 .. list-table::
    :header-rows: 1

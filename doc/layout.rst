@@ -99,7 +99,7 @@ All runs route ``dor8_1`` from a placement made by lclayout's own placer (10 col
    * - 0.54 um
      - 0.27 um or 0.18 um
      - pad spacing, fixed seed
-     - not converged after 100 iterations; at 0.27 um also not after 220
+     - not converged after 100 iterations; at 0.27 um also not after 300
      - 6.24 um, 13
    * - 0.51 um
      - 0.255 um or 0.17 um
@@ -111,6 +111,8 @@ All runs route ``dor8_1`` from a placement made by lclayout's own placer (10 col
      - pad spacing, fixed seed, 0.18 um grid up
      - not converged after 100 iterations
      - 
+
+Smaller pads were tried on the final deck as well: with Metal1 pads of 0.26 um and via pads of 0.29 um (the endcap enclosures, leaving the minimum area to ``fendo.finish``) and their spacing, the router did not converge within 100 iterations at 0.60 um, 0.54 um or 0.51 um, with a vertical grid of 0.21 um or 0.22 um.
 
 An iteration took 2 to 3 s at every pitch, and the router's peak memory was about 260 MB. A grid of half the gate pitch routed where a third of the pitch did not, once pads were spaced.
 
@@ -124,7 +126,7 @@ dpe8_1 trial
 CI budget
 ---------
 
-The draw line of the budget is rewritten from these counts. One draw of ``dor8_1`` is about 190 s, and CI draws it twice (the build and the repeatability test). For ten cells, the draw line assumes the same 100-iteration limit for each and about four minutes a cell on one core, run two at a time.
+The draw line of the budget is rewritten from these counts. One draw of ``dor8_1`` is about 190 s on one core, and CI draws it twice (the build and the repeatability test). A run of ``.ci/run`` on a clean clone on 2026-12-19 (8 cores, of which the draws use one) took 509 s: 72 s to install the Python environment, 214 s to build ``dor8_1``, 26 s for ``signoff run`` and 197 s for pytest, most of it the second draw. For ten cells, the draw line assumes the same 100-iteration limit for each and about four minutes a cell on one core, run two at a time.
 
 .. list-table::
    :header-rows: 1

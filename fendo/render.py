@@ -14,7 +14,6 @@ FAMILIES = {
 }
 
 SIZES = ("pulldown_w", "footer_w", "precharge_w", "keeper_w", "keeper_l", "out_n_w", "out_p_w")
-MIN_LENGTH = 0.13
 
 # devices that the renderer may split into fingers, with their channel type
 FINGERED = {"precharge": "pmos", "footer": "nmos", "out_n": "nmos", "out_p": "pmos"}
@@ -36,9 +35,14 @@ def read_sizing(path):
     for key, value in size.items():
         if not isinstance(value, (int, float)) or value <= 0:
             raise RenderError(f"{path}: {key} = {value!r} is not a positive size")
-    if size["keeper_l"] != MIN_LENGTH:
-        raise RenderError(f"{path}: a keeper longer than {MIN_LENGTH} um is not drawn yet")
+    if size["keeper_l"] != min_length():
+        raise RenderError(f"{path}: a keeper longer than {min_length()} um is not drawn yet")
     return size
+
+
+def min_length():
+    from fendo.tech import kit
+    return kit.rules()["Gat_a"]
 
 
 def fingers(width, max_width):
@@ -64,7 +68,7 @@ def render(cell, deck, size, max_width):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return environment.get_template(template_name).render(
-        cell=cell, deck=deck, size=size,
+        cell=cell, deck=deck, size=size, length=min_length(),
         fingers={name: count for name, (count, _) in split.items()},
         finger_w={name: width for name, (_, width) in split.items()},
         **params)

@@ -11,7 +11,6 @@ GRID_X = 300
 GRID_Y = 210
 GRID_Y_OFFSET = 0
 
-GATE_LENGTH = 130
 
 def transistor_rows(row, rule):
     """Bottom of the nMOS and top of the pMOS active, and the widest device of each row."""
@@ -125,7 +124,7 @@ def values(gate_pitch=GATE_PITCH, grid_x=GRID_X, grid_y=GRID_Y, grid_y_offset=GR
 
         unit_cell_width=gate_pitch,
         unit_cell_height=row.row_height,
-        gate_length=GATE_LENGTH,
+        gate_length=rule("Gat_a"),
         gate_extension=rule("Gat_c"),
         transistor_offset_y=offset_y,
 
