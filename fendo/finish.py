@@ -50,21 +50,23 @@ def snap(value, grid):
 
 def grow_to_area(metal, min_area, space, grid):
     """Stretch every piece of metal below the minimum area along its longer side."""
-    pieces = list(metal.each_merged())
-    grown = db.Region()
-    for index, polygon in enumerate(pieces):
-        area = polygon.area()
-        if area >= min_area:
-            grown.insert(polygon)
+    pieces = [db.Region(polygon) for polygon in metal.each_merged()]
+    for index, piece in enumerate(pieces):
+        polygon = next(piece.each())
+        if polygon.area() >= min_area:
             continue
-        box = polygon.bbox()
-        others = db.Region([p for j, p in enumerate(pieces) if j != index])
+        others = db.Region()
+        for other in pieces[:index] + pieces[index + 1:]:
+            others += other
         for candidate in stretched(polygon, min_area, grid):
             if (others & candidate.sized(space - 1)).is_empty():
-                grown += candidate
+                pieces[index] = candidate
                 break
         else:
-            raise FinishError(f"no room to bring the metal at {box} to {min_area} nm2")
+            raise FinishError(f"no room to bring the metal at {polygon.bbox()} to {min_area} nm2")
+    grown = db.Region()
+    for piece in pieces:
+        grown += piece
     return grown.merged()
 
 
@@ -162,7 +164,7 @@ def finish(raw_gds, cell, out_gds, ports, pin_map=None):
             spot = rails[name].center()
         else:
             spot = found[name]
-            hits = [p for p in pieces if p.inside(spot) or p.bbox().contains(spot) and p.inside(spot)]
+            hits = [p for p in pieces if p.inside(spot)]
             if not hits:
                 raise FinishError(f"pin label {name} at {spot} is not on Metal1")
             shape = db.Region(hits[0])

@@ -31,6 +31,13 @@ def test_missing_placement_fails(tmp_path):
         draw.draw("dor8_1", built("lclayout/dor8_1.sp"), tmp_path, tmp_path / "none.json")
 
 
+def test_garbled_deck_fails(tmp_path):
+    deck = tmp_path / "dor8_1.sp"
+    deck.write_text(".subckt dor8_1 A Z VDD VSS\nM1 Z A VSS\n")
+    with pytest.raises(draw.DrawError, match="lclayout failed"):
+        draw.draw("dor8_1", deck, tmp_path / "out", ROOT / "cells/dor8_1/placement.json")
+
+
 def layers(path):
     layout = db.Layout()
     layout.read(str(path))

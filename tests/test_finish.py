@@ -104,3 +104,11 @@ def test_ports_of_a_missing_cell_fails(tmp_path):
     path.write_text(".subckt other A Z VDD VSS\n.ends\n")
     with pytest.raises(finish.FinishError):
         finish.ports_of(path, "dor8_1")
+
+
+def test_two_pads_do_not_grow_into_each_other():
+    pads = [db.Box(0, 0, 260, 260), db.Box(0, 260 + 2 * SPACE, 260, 2 * 260 + 2 * SPACE)]
+    grown = finish.grow_to_area(region(pads), MIN_AREA, SPACE, GRID)
+    pieces = list(grown.each())
+    assert len(pieces) == 2 and all(p.area() >= MIN_AREA for p in pieces)
+    assert grown.space_check(SPACE).is_empty()

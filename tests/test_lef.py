@@ -5,6 +5,7 @@ import pytest
 
 from conftest import ROOT, built
 from fendo import lef
+from fendo.finish import FinishError
 from fendo.tech.layers import METAL1, METAL1_PIN, METAL1_TEXT, PR_BOUNDARY
 
 PORTS = ["A", "Z", "VDD", "VSS"]
@@ -52,6 +53,13 @@ def test_missing_pin_fails(tmp_path):
 def test_width_off_the_site_fails(tmp_path):
     with pytest.raises(lef.LefError, match="whole sites"):
         lef.write_lef(small_cell(tmp_path / "tiny.gds", width=1445), "tiny", PORTS, ["Z"])
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "tiny.gds"
+    path.write_bytes(b"\x00\x06\x00\x02garbage")
+    with pytest.raises(FinishError):
+        lef.write_lef(path, "tiny", PORTS, ["Z"])
 
 
 def test_dor8_1_abstract_size_in_sites():
