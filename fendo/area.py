@@ -3,8 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-import klayout.db as db
-
+from fendo.finish import FinishError, read_raw
 from fendo.tech.layers import PR_BOUNDARY
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,14 +14,10 @@ class AreaError(Exception):
 
 
 def outline_um2(gds, cell_name):
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except (OSError, RuntimeError) as error:
-        raise AreaError(f"cannot read {gds}: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise AreaError(f"{gds} has no cell {cell_name}")
+        layout, cell = read_raw(gds, cell_name)
+    except FinishError as error:
+        raise AreaError(str(error)) from None
     index = layout.find_layer(*PR_BOUNDARY)
     outline = [] if index is None else list(cell.shapes(index).each())
     if len(outline) != 1 or not outline[0].is_box():
