@@ -114,6 +114,8 @@ All runs route ``dor8_1`` from a placement made by lclayout's own placer (10 col
 
 Smaller pads were tried on the final deck as well: with Metal1 pads of 0.26 um and via pads of 0.29 um (the endcap enclosures, leaving the minimum area to ``fendo.finish``) and their spacing, the router did not converge within 100 iterations at 0.60 um, 0.54 um or 0.51 um, with a vertical grid of 0.21 um or 0.22 um.
 
+Three other placements of the pMOS row at 0.54 um (the keeper moved to the middle or the right end of the row, or placed between the output pMOS and the precharge) either blocked the dynamic node before the first iteration or did not converge within 100.
+
 An iteration took 2 to 3 s at every pitch, and the router's peak memory was about 260 MB. A grid of half the gate pitch routed where a third of the pitch did not, once pads were spaced.
 
 The committed ``dor8_1`` (hand sizing of ``cells/dor8_1/sizing.toml``) converged after 69 iterations in 190 s, well inside the limit of 100, and is 14 sites wide (6.72 um, 25.40 um2). The smallest kit equivalent, two ``sg13g2_nor4_1`` and one ``sg13g2_nand2_1``, is 16 sites. lclayout's placer gave the final deck another placement, which did not converge at 0.60 um within 100 iterations but did at 0.63 um after 39. The committed placement is the one that the placer found for the trial deck, which has the same devices and nets, with the device names of the template.
