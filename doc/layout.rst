@@ -123,31 +123,46 @@ The committed ``dor8_1`` (hand sizing of ``cells/dor8_1/sizing.toml``) converged
 dpe8_1 trial
 ------------
 
-``tools/dpe8_1_trial.py`` writes the 63-device ``dpe8_1`` deck and a placement of Fendo's own in lclayout's placement-file format (46 columns), because lclayout's placers cannot place a cell of this size. With the technology file above and the limit of 100 iterations, lclayout stopped before the first iteration, because the gate terminal of the keeper of EP6 had no free path left once the nodes reserved for its neighbours were removed. The run took 26 s at 365 MB peak (``build/dpe8_1_trial``). The placement is still being worked on, and ``dpe8_1`` stays on the pending list until it is drawn, whole or in slices joined by klayout.db.
+``tools/dpe8_1_trial.py`` writes the 63-device ``dpe8_1`` deck and a placement of Fendo's own in lclayout's placement-file format (49 columns), because lclayout's placers cannot place a cell of this size. With the technology file above and the limit of 100 iterations, lclayout stopped before the first iteration (26 s to 31 s, under 400 MB), with 46 columns and with 49.
+
+The cause is the width of the narrow devices, not their place. With the grid rows on y = 0, the Metal1 nodes within 0.48 um of a rail are reserved for that rail, which reaches y = 0.69 um above VSS and y = 3.09 um below VDD. An nMOS of 0.3 um (0.48 um to 0.78 um) has its only diffusion contact node at y = 0.63 um, inside that band, and the precharge (0.3 um) and keeper (0.15 um) pMOS likewise at y = 3.15 um and 3.30 um. Where no wider neighbour shares that diffusion, the net has no terminal left. In the trial deck this holds for EP0 to EP7, NP0 to NP6 and DYN0 to DYN7, and lclayout names the first net that it checks, EP6. The keeper of ``dor8_1`` (0.22 um) routes because it shares its dynamic-node diffusion with the 0.5 um precharge. A device below about 0.37 um must therefore share its signal diffusion with a wider one, and the loop's grid has to respect this.
+
+With the output inverter nMOS, the input inverter nMOS and the precharge widened to 0.4 um in a test deck, routing started but did not converge within 100 iterations. The runs took 3546 s (46 columns) and 4049 s (49 columns), about 35 s to 40 s an iteration with the two running side by side, at 1.2 GB peak (``build/dpe8_1_trial2`` and ``build/dpe8_1_trial3``). ``dpe8_1`` stays on the pending list until it is drawn, whole or in slices joined by klayout.db.
 
 CI budget
 ---------
 
-The draw line of the budget is rewritten from these counts. One draw of ``dor8_1`` is about 190 s on one core, and CI draws it twice (the build and the repeatability test). A run of ``.ci/run`` on a clean clone on 2026-12-19 (8 cores, of which the draws use one) took 509 s: 72 s to install the Python environment, 214 s to build ``dor8_1``, 26 s for ``signoff run`` and 197 s for pytest, most of it the second draw. For ten cells, the draw line assumes the same 100-iteration limit for each and about four minutes a cell on one core, run two at a time.
+The draw line of the budget is rewritten from these counts. One draw of ``dor8_1`` is about 190 s on one core, and CI draws it twice (the build and the repeatability test). A run of ``.ci/run`` on a clean clone on 2026-12-19 (8 cores, of which the draws use one) took 509 s: 72 s to install the Python environment, 214 s to build ``dor8_1``, 26 s for ``signoff run`` and 197 s for pytest, most of it the second draw. The same ``signoff run`` held to two cores took 38 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - 2 cores
+     - Basis
    * - install the Python environment
-     - 4 min
-   * - draw and finish ``dor8_1``, with its second draw in the tests
-     - 7 min
+     - 2 min
+     - 72 s measured
    * - draw and finish ten cells, two at a time
      - 20 min
-   * - ``signoff run`` of ``dor8_1`` (drawn checks and logic)
-     - 1 min
+     - about 4 min a cell on one core at the 100-iteration limit, from ``dor8_1``
+   * - second draw of ``dor8_1`` in the tests
+     - 4 min
+     - 190 s measured
+   * - ``signoff run``, faults included
+     - 20 min
+     - 38 s measured for ``dor8_1`` alone; Liberty, arcs, spec, the block and the faults are not yet measured
    * - characterise ten cells at two corners
      - 10 min
+     - not yet measured
    * - place and route both blocks
      - 7 min
-   * - pytest
-     - 4 min
+     - not yet measured
+   * - the rest of pytest
+     - 1 min
+     - measured
+   * - total
+     - 64 min
+     -
 
-The ten-cell total does not fit in 60 minutes together with the block yet, so the draw line is the one to cut, by fewer iterations from better placements.
+The budget does not close yet. The draw line is the one to cut, by fewer iterations from better placements, and ``dpe8_1`` cannot be drawn whole within it: an iteration of the whole cell took about 35 s, so 100 iterations took 59 minutes on one core (dpe8_1 trial above).
