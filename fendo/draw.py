@@ -47,9 +47,11 @@ def draw(cell, deck, out_dir, placement, tech=TECH, iterations=ROUTE_ITERATIONS,
         shutil.copyfile(placement, work_placement)
     elif work_placement.exists():
         work_placement.unlink()
+    # lclayout appends to its log, so an old log would be read as this run's
     gds = out_dir / f"{cell}.gds"
-    if gds.exists():
-        gds.unlink()
+    for stale in (gds, log):
+        if stale.exists():
+            stale.unlink()
     command = NO_RANDOM_ADDRESSES + [
         str(Path(sys.executable).parent / "lclayout"),
         "--cell", cell, "--netlist", str(deck), "--tech", str(tech),

@@ -38,6 +38,17 @@ def test_garbled_deck_fails(tmp_path):
         draw.draw("dor8_1", deck, tmp_path / "out", ROOT / "cells/dor8_1/placement.json")
 
 
+def test_old_log_is_not_read_as_this_run(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "dor8_1.lclayout.log").write_text(LOG_DONE + "x standalone INFO: LVS result: SUCCESS\n")
+    deck = tmp_path / "dor8_1.sp"
+    deck.write_text(".subckt dor8_1 A Z VDD VSS\nM1 Z A VSS\n")
+    with pytest.raises(draw.DrawError):
+        draw.draw("dor8_1", deck, out, ROOT / "cells/dor8_1/placement.json")
+    assert "converged\": false" in (out / "dor8_1.route.json").read_text()
+
+
 def layers(path):
     layout = db.Layout()
     layout.read(str(path))
