@@ -256,7 +256,14 @@ A routing of that order found by the exact model, drawn through lclayout with it
 
 The band is stronger than pin access needs, so a second model asked only for a clear window around each input's pin node: no Metal2 or Via1 of another net within 0.75 um across and 0.50 um up or down. It has no routing on the three orders above or on seven more. At most six inputs can have the window (A0 and A3 to A7). A1, A2 and CLK sit at the left end under PRE and KEEP, where DYN must pass within one Metal2 row of them on its way to the pMOS. With smaller windows on those three (down to 0.30 um by 0.21 um) the model solves in 145 s to 173 s, and every replay passes lclayout's LVS with Metal2 between y 0.53 um and 3.33 um. Nine such drawings were finished and taken through the route trial, and each lost pin access on one input (A1, A2, A3 or CLK, changing from run to run). The window is drawn around lclayout's pin node, while ``fendo.finish`` stretches the pad up to the Metal2 beside it, so the window does not decide access.
 
-``dor8_1`` therefore stays with the committed drawing, and its probe and route-trial rows stand in ``signoff/pending``. The next tries are a condition on the stretched pad and its Via1 landings rather than on the pin node, a placement in which DYN reaches PRE and KEEP without crossing the input band, an eleventh column (15 sites, still inside the specification's area row but above the 14 sites of the current cell), and a router of the project's own, drawn through lclayout as in these trials, with its routing committed beside the placement.
+Two later runs of the window model on 2026-12-20 used windows of 0.30 um across and 0.42 um up or down, about the least clearance at which a Via1 fits at every Metal2 track phase by the arithmetic in the probe's own test cell (Metal2 tracks and half tracks every 0.21 um, a 0.10 um half pad and 0.21 um spacing):
+
+- On the three rail-clear orders, with every input also allowed a pin on a Metal2 node of its own net, the most clear pins were 7 of 9 (z0b_pk2 in 160 s and z0a_pk2 in 241 s: A1 and A2 not clear) and 5 of 9 (z0b_kp2, 109 s).
+- On the committed placement without the rail clearance, all nine pins were clear (272 s on four workers). Its replay passed lclayout's LVS, but the routing ran Metal2 over both rails and a Via1 onto VSS, which the block's power grid forbids: the grid of the ORFS IHP platform drops a via stack from Metal1 to TopMetal1 onto the rails under every 2.2 um TopMetal1 stripe. It was not taken further.
+
+A search over the finished layout for a Via1 with a Metal2 pad of its own net (0.20 um by 0.72 um, 0.29 um by 0.50 um or 0.38 um square, 0.21 um from other Metal2 and 0.43 um from the rails) on each input found one on A0, A1, A3, A6, A7 and CLK and none on A2, A4 and A5, the three pins that the probe finds blocked. On A2 the nearest fit misses by 15 nm: the pad's right edge sits at M1.b from A1's pad, and a Metal2 pad far enough from DYN's Metal2 needs its via 15 nm further right.
+
+On lclayout's 0.30 um grid the rail clearance is therefore what takes the last two pins: with it no tried placement clears A1 and A2, and without it every pin clears. ``dor8_1`` therefore stays with the committed drawing, and its probe and route-trial rows stand in ``signoff/pending``. The next tries are a condition on the stretched pad and its Via1 landings rather than on the pin node, a placement in which DYN reaches PRE and KEEP without crossing the input band, an eleventh column (15 sites, still inside the specification's area row but above the 14 sites of the current cell), and a router of the project's own, drawn through lclayout as in these trials, with its routing committed beside the placement.
 
 CI budget
 ---------
