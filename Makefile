@@ -12,7 +12,7 @@ BUILD := build
 # runs a command and prints how long it took
 TIMED = bash -c 'begin=$$(date +%s); "$$@"; status=$$?; echo "=== step $$0: $$(( $$(date +%s) - begin )) s"; exit $$status'
 
-.PHONY: all venv cells views place probe route-trial test pytest signoff area pending loop clean $(CELLS)
+.PHONY: all venv kpex-venv kpex cells benches extract lib equivalent datasheets views place probe route-trial test pytest signoff area pending loop clean $(CELLS)
 
 all: cells
 
@@ -34,13 +34,46 @@ $(CELLS): %: venv
 
 cells: $(CELLS)
 
-# copy freshly built schematics, abstracts and raw-layout digests over the committed ones
-views: cells
+# sign-off decks of every cell, rendered from benches/templates
+benches: venv
+	for cell in $(CELLS); do $(PYTHON) -m fendo.bench $$cell --out $(BUILD)/benches || exit 1; done
+
+# the netlists that sign-off simulates, for the characteriser, the loop and the kit equivalents;
+# a folder of its own, because signoff empties its out folder first
+KIT_EQUIVALENTS = sg13g2_nor4_1 sg13g2_nand2_1 sg13g2_or4_1 sg13g2_or2_1
+
+# a layout that is missing is drawn first; make cells draws every one again
+$(BUILD)/gds/%.gds:
+	$(MAKE) $*
+
+extract: venv $(CELLS:%=$(BUILD)/gds/%.gds)
+	signoff extract signoff/fendo.toml $(CELLS) $(KIT_EQUIVALENTS) --out $(BUILD)/signoff/extract
+
+# Liberty at tt and ss from the extracted netlists, then the specify block of each Verilog model
+# from the typical library
+lib: extract
+	mkdir -p $(BUILD)/verilog
+	for cell in $(CELLS); do \
+		$(PYTHON) -m fendo.characterise $$cell --jobs 2 --out $(BUILD)/lib || exit 1; \
+		cp cells/$$cell/$$cell.v $(BUILD)/verilog/$$cell.v; \
+		$(PYTHON) -m fendo.verilog $$cell --lib $(BUILD)/lib/fendo_typ_1p20V_25C.lib --model $(BUILD)/verilog/$$cell.v || exit 1; \
+	done
+
+# delays and switching power of the kit equivalents beside dor8_1
+equivalent: extract
+	$(PYTHON) -m fendo.equivalent --out $(BUILD)/equivalent
+
+# copy freshly built schematics, abstracts, raw-layout digests, benches, Liberty and Verilog models
+# over the committed ones
+views: cells benches lib
 	for cell in $(CELLS); do \
 		cp $(BUILD)/schematic/$$cell.spice cells/$$cell/$$cell.spice; \
 		cp $(BUILD)/lef/$$cell.lef cells/$$cell/$$cell.lef; \
 		cp $(BUILD)/digest/$$cell.digest cells/$$cell/$$cell.digest; \
+		cp $(BUILD)/benches/$${cell}_*.sp benches/; \
+		cp $(BUILD)/verilog/$$cell.v cells/$$cell/$$cell.v; \
 	done
+	cp $(BUILD)/lib/*.lib lib/
 
 # lclayout's own placer, for a cell that it can place; the result is committed
 place: venv
@@ -60,7 +93,18 @@ probe: cells
 route-trial: cells
 	$(PYTHON) -m fendo.route_trial --lef $(BUILD)/lef/dor8_1.lef --out $(BUILD)/route_trial
 
-pytest: venv
+kpex-venv:
+	bash tools/kpex_venv.sh
+
+# klayout-pex's wiring capacitance of dyn and Z against Magic's
+kpex: extract kpex-venv
+	$(PYTHON) -m fendo.kpex dor8_1 --gds $(BUILD)/gds/dor8_1.gds --magic $(BUILD)/extracted/dor8_1.spice --out $(BUILD)/kpex/dor8_1
+
+# datasheets from the views and the figures of the last sign-off run, equivalents and kpex
+datasheets: equivalent kpex
+	for cell in $(CELLS); do $(PYTHON) -m fendo.datasheet $$cell || exit 1; done
+
+pytest: venv kpex-venv
 	$(PYTHON) -m pytest -q
 
 # stands in for the spec check's area row, which measures every layer's bounding box
@@ -77,7 +121,8 @@ pending:
 PROBE_PASSES = --passes 1
 
 test: venv
-	@$(TIMED) cells $(MAKE) cells
+	@$(TIMED) cells $(MAKE) cells benches extract
+	@$(TIMED) lib $(MAKE) lib
 	@$(TIMED) signoff signoff run signoff/fendo.toml
 	@$(TIMED) area $(MAKE) area
 	@$(TIMED) probe bash -c 'for cell in $(CELLS); do $(PYTHON) -m fendo.pending probe:$$cell -- \

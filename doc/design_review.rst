@@ -16,7 +16,7 @@ The architecture of the Fendo library and its encoder block was read before any 
      - The pre-layout screen was taken to be faster than any layout. When ``as`` is zero, the kit's MOS subcircuit gives each device an unshared junction, so the schematic loads the dynamic node of ``dor8_1`` with eight separate drains (1.36 um2), about twice the area of a shared-diffusion layout. A point 2% over the delay limit before layout can pass after it, yet it is dropped and a larger point is chosen.
      - serious
      - Every device in the screen decks is given ``as=ad=1e-49 ps=pd=0``.
-     - A test draws one point of each cell family and requires screen delay and clock power below the extracted figures. Comes with the characterisation of ``dor8_1``.
+     - ``tests/test_screen.py`` simulates the schematic of ``dor8_1`` with empty junctions and its extracted netlist through the loop's own decks at tt and ss, and requires the screen's delays and clock power below the extracted ones. It covers the domino OR family only, the one family drawn so far.
    * - 2
      - Hold of the ``dpe`` inputs was set against the rising edge of CLK. With P0, P1 and LA high, P0 falling 200 ps after CLK rises discharges EP1 along with EP0. Sign-off skips constraints of a cell with a ``vectors`` list, and PH2 reaches the data PEs late through a buffer tree (0.27 ns at ss for ``sg13g2_buf_4`` into 94 fF), so the fault would go unseen.
      - serious
@@ -56,7 +56,7 @@ The architecture of the Fendo library and its encoder block was read before any 
      - The ``dor8_1`` margin pattern pulsed a single input to the noise level, while the specification holds all off inputs there. The keeper was thus sized against one eighth of the real leakage.
      - minor
      - All eight inputs sit at the noise level, and the foot node starts discharged.
-     - The ``dor8_1`` margin bench comes with the characterisation of ``dor8_1``.
+     - ``benches/dor8_1_margin.sp`` holds all eight inputs at the noise level and measures the evaluation after one that grounds the foot node. It gave 579 mV at tt and 519 mV at ss in the sign-off run of 2026-12-20.
    * - 10
      - The block delay ran from PH2 rising through two gates, whereas the 0.87 ns of "High Performance Layout-Friendly 64-Bit Priority Encoder Utilizing Parallel Priority Look-Ahead" (Section V) covers three (the OR, the look-ahead PE and the data PE, Section IV). Area and transistor count also included the valid flag, the index and the spare lane.
      - minor

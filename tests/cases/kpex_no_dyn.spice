@@ -1,0 +1,6 @@
+* dor8_1 in part, with the dynamic node left unnamed
+.subckt dor8_1 A0 CLK Z VDD VSS
+X0 a_96_300# A0 foot VSS sg13_lv_nmos ad=0.1175p pd=0.97u as=0.1175p ps=0.97u w=0.5u l=0.13u pre_layout=0
+Cw0 A0 a_96_300# 1e-16
+Cw1 VDD Z 4e-16
+.ends dor8_1

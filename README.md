@@ -41,6 +41,7 @@ The Python module `klayout` is pinned to 0.29.12 because lclayout 0.0.18 fails i
 | `fendo/templates/` | cell templates; each renders the schematic and lclayout's deck |
 | `fendo/render.py`, `draw.py`, `digest.py`, `finish.py`, `lef.py` | the build of one cell |
 | `fendo/probe.py`, `fendo/route_trial.py` | pin access of a cell in every row and phase, and the small block that routes it |
+| `benches/` | sign-off decks of each cell, rendered by `fendo/bench.py` from `benches/templates` and `benches/conditions.toml`; the loop's own decks come from the same templates |
 | `cells/CELL/` | sizing, placement, schematic, Verilog model and LEF of a cell |
 | `signoff/` | sign-off configuration, specification and the pending list |
 | `doc/` | the layout study and the design review |
