@@ -90,7 +90,8 @@ def run_label(date=None):
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
     if commit.returncode != 0:
         raise DatasheetError("git cannot name the commit")
-    return f"make test of {date or datetime.date.today().isoformat()} on commit {commit.stdout.strip()}"
+    return (f"runs of signoff run, make equivalent and make kpex on {date or datetime.date.today().isoformat()}, "
+            f"commit {commit.stdout.strip()}")
 
 
 def build(cell, values, equivalents, kpex, libraries, label):
