@@ -12,7 +12,7 @@ BUILD := build
 # runs a command and prints how long it took
 TIMED = bash -c 'begin=$$(date +%s); "$$@"; status=$$?; echo "=== step $$0: $$(( $$(date +%s) - begin )) s"; exit $$status'
 
-.PHONY: all venv kpex-venv kpex cells benches extract lib equivalent datasheets views place probe route-trial test pytest signoff area pending loop clean $(CELLS)
+.PHONY: all venv kpex-venv kpex cells route benches extract lib equivalent datasheets views place probe route-trial test pytest signoff area pending loop clean $(CELLS)
 
 all: cells
 
@@ -24,10 +24,10 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
 
-# one cell: render, draw from the committed placement, digest of the raw layout, finish, abstract
+# one cell: render, draw from the committed placement and routing, digest of the raw layout, finish, abstract
 $(CELLS): %: venv
 	$(PYTHON) -m fendo.render $@ --schematic $(BUILD)/schematic/$@.spice --lclayout $(BUILD)/lclayout/$@.sp
-	$(PYTHON) -m fendo.draw $@ $(BUILD)/lclayout/$@.sp $(BUILD)/raw
+	$(PYTHON) -m fendo.draw $@ $(BUILD)/lclayout/$@.sp $(BUILD)/raw --routing cells/$@/routing.json
 	$(PYTHON) -m fendo.digest $@ $(BUILD)/raw/$@.gds $(BUILD)/digest/$@.digest
 	$(PYTHON) -m fendo.finish $@ $(BUILD)/raw/$@.gds $(BUILD)/gds/$@.gds --schematic $(BUILD)/schematic/$@.spice
 	$(PYTHON) -m fendo.lef $@ $(BUILD)/gds/$@.gds $(BUILD)/lef/$@.lef --schematic $(BUILD)/schematic/$@.spice
@@ -79,6 +79,11 @@ views: cells benches lib
 place: venv
 	$(PYTHON) -m fendo.render $(CELL) --schematic $(BUILD)/schematic/$(CELL).spice --lclayout $(BUILD)/lclayout/$(CELL).sp
 	$(PYTHON) -m fendo.draw $(CELL) $(BUILD)/lclayout/$(CELL).sp $(BUILD)/place --place
+
+# lclayout's own router on the committed placement; its routing is kept for every later build
+route: venv
+	$(PYTHON) -m fendo.render $(CELL) --schematic $(BUILD)/schematic/$(CELL).spice --lclayout $(BUILD)/lclayout/$(CELL).sp
+	$(PYTHON) -m fendo.draw $(CELL) $(BUILD)/lclayout/$(CELL).sp $(BUILD)/route --record cells/$(CELL)/routing.json
 
 signoff: cells
 	signoff run signoff/fendo.toml

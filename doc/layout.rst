@@ -46,7 +46,9 @@ lclayout's own well taps are disabled by an enclosure that no well can meet, bec
 Repeatable draws
 ----------------
 
-Two draws of the same inputs at a 0.63 um pitch, started together, ended differently: one failed after 100 iterations and the other converged after 62 (run folders ``s630`` and ``s630r``). lclayout's router breaks ties in set and memory order. ``fendo.draw`` therefore runs lclayout with ``PYTHONHASHSEED=0`` under ``setarch --addr-no-randomize``. With both, two draws at 0.60 um converged after 30 iterations each and gave the same geometry, and a third draw from another folder with other file names and environment did the same. Every build writes a digest of each layer of the raw layout (``fendo.digest``, committed as ``cells/CELL/CELL.digest``), and the ``[[rebuilt]]`` check holds the committed digest equal to the fresh one, so a draw that differs on another machine or after a change fails sign-off. This replaced a second draw of ``dor8_1`` in the tests, which took about 200 s of every CI run.
+Two draws of the same inputs at a 0.63 um pitch, started together, ended differently: one failed after 100 iterations and the other converged after 62 (run folders ``s630`` and ``s630r``). lclayout's router breaks ties in set and memory order. A fixed ``PYTHONHASHSEED`` and ``setarch --addr-no-randomize`` made draws repeat on one installation, but not across installations. On 2026-12-20 a clean clone of commit ``fe8f015`` in ``/tmp/ci_clone``, run by ``.ci/run`` with a minimal environment, failed to route ``dor8_1`` within 100 iterations (231 s), while the same commit converged in 69 iterations from ``/work/main``. A fixed environment, relative paths and a fresh folder of fixed name length for every run did not help: the clone still failed (262 s) and the main tree still converged. The heap follows everything that the interpreter allocates before routing, including the length of the paths into its own installation.
+
+The routing is therefore recorded once and replayed by every build. ``make route CELL=...`` runs lclayout's own router on the committed placement and keeps the trees that it returns in ``cells/CELL/routing.json`` (``fendo.lclayout_run``). Every other draw hands lclayout those trees in place of routing, and lclayout draws, checks and finishes the layout as before. lclayout numbers the virtual terminal and pin nodes in set order, so they are recorded by the physical node that each one joins. A replay from the clone and one from the main tree gave the raw layout of the committed digest, in 14 s and 17 s against about 170 s for routing. A replay stops with an error when a recorded edge is missing from the routing graph, a virtual node is ambiguous, or a net or a routing step differs. Every build still writes the per-layer digest of the raw layout (``fendo.digest``, committed as ``cells/CELL/CELL.digest``), and the ``[[rebuilt]]`` check holds it equal to the committed one. The sizing loop routes each point that it draws with lclayout's own router and records its routing beside the point.
 
 Router study
 ------------

@@ -11,6 +11,8 @@ The first cell is `dor8_1`, the footed 8-input domino OR (`Z = CLK & (A0 | ... |
 | `make loop` | the sizing loop on its default cell, `dor8_1` (`make loop CELL=...` for another); the loop is not built yet, so the command stops with a message saying so |
 | `make test` | sets up `.venv`, rebuilds every cell from source, runs `signoff run signoff/fendo.toml`, the pin-access probe and the small-block route trial, runs the tests and prints `signoff/pending` |
 
+Each build replays the routing committed in `cells/CELL/routing.json`, because lclayout's own router can route the same cell differently from another installation. `make route CELL=...` routes a cell again with lclayout and records the result there.
+
 `make probe` places every cell in eight rows, at every Metal2 track phase and in both flips, and runs OpenROAD's pin access on it. `make route-trial` routes a small block of kit cells with five `dor8_1` beside the same block with kit gates in their place. A check that fails in `make test` is reported as open only while `signoff/pending` holds its row.
 
 Both commands do their own set-up on a fresh machine. `bash .ci/run` is what CI runs; it checks the machine's tools, installs the Python environment and calls `make test`.
