@@ -138,9 +138,9 @@ test: venv
 	@$(TIMED) pytest $(MAKE) pytest
 	@$(MAKE) --no-print-directory pending
 
-loop:
-	@echo "make loop: the sizing loop (python -m fendo.loop $(CELL)) is not built yet; dor8_1 keeps the hand sizing in cells/dor8_1/sizing.toml" >&2
-	@exit 2
+# the sizing loop: the least-area sizing that meets the cell's rows at tt and ss after extraction
+loop: venv
+	$(PYTHON) -m fendo.loop $(CELL)
 
 clean:
 	rm -rf $(BUILD)

@@ -8,7 +8,7 @@ The first cell is `dor8_1`, the footed 8-input domino OR (`Z = CLK & (A0 | ... |
 
 | Command | What it does |
 |---|---|
-| `make loop` | the sizing loop on its default cell, `dor8_1` (`make loop CELL=...` for another); the loop is not built yet, so the command stops with a message saying so |
+| `make loop` | the sizing loop on its default cell, `dor8_1` (`make loop CELL=...` for another): the least-area sizing that meets the cell's specification rows at tt and ss after extraction, written to `cells/CELL/` with its record `loop.csv`; with no passing point it writes the record, names the closest point and exits with an error, which is what it does for `dor8_1` today (doc/loop.rst) |
 | `make test` | sets up `.venv`, rebuilds every cell from source, runs `signoff run signoff/fendo.toml`, the pin-access probe and the small-block route trial, runs the tests and prints `signoff/pending` |
 
 Each build replays the routing committed in `cells/CELL/routing.json`, because lclayout's own router can route the same cell differently from another installation. `make route CELL=...` routes a cell again with lclayout and records the result there.
@@ -46,5 +46,5 @@ The Python module `klayout` is pinned to 0.29.12 because lclayout 0.0.18 fails i
 | `benches/` | sign-off decks of each cell, rendered by `fendo/bench.py` from `benches/templates` and `benches/conditions.toml`; the loop's own decks come from the same templates |
 | `cells/CELL/` | sizing, placement, schematic, Verilog model and LEF of a cell |
 | `signoff/` | sign-off configuration, specification and the pending list |
-| `doc/` | the layout study and the design review |
+| `doc/` | the layout study, the sizing loop, the datasheets and the design review |
 | `build/` | everything built; never committed |
