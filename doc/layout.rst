@@ -265,7 +265,44 @@ Two later runs of the window model on 2026-12-20 used windows of 0.30 um across 
 
 A search over the finished layout for a Via1 with a Metal2 pad of its own net (0.20 um by 0.72 um, 0.29 um by 0.50 um or 0.38 um square, 0.21 um from other Metal2 and 0.43 um from the rails) on each input found one on A0, A1, A3, A6, A7 and CLK and none on A2, A4 and A5, the three pins that the probe finds blocked. On A2 the nearest fit misses by 15 nm: the pad's right edge sits at M1.b from A1's pad, and a Metal2 pad far enough from DYN's Metal2 needs its via 15 nm further right.
 
-On lclayout's 0.30 um grid the rail clearance is therefore what takes the last two pins: with it no tried placement clears A1 and A2, and without it every pin clears. ``dor8_1`` therefore stays with the committed drawing, and its probe and route-trial rows stand in ``signoff/pending``. The next tries are a condition on the stretched pad and its Via1 landings rather than on the pin node, a placement in which DYN reaches PRE and KEEP without crossing the input band, an eleventh column (15 sites, still inside the specification's area row but above the 14 sites of the current cell), and a router of the project's own, drawn through lclayout as in these trials, with its routing committed beside the placement.
+On lclayout's 0.30 um grid the rail clearance is therefore what takes the last two pins: with it no tried placement clears A1 and A2, and without it every pin clears.
+
+Within ten columns the nMOS order cannot change. ZN is the only nMOS device with Z on a diffusion, and ZN and FOOT0 are the only ones with VSS, so a row without a diffusion break reads ZN, FOOT0 and then the eight inputs, or its mirror image. KEEP is 0.22 um wide, its contacts lie on the rows that lclayout reserves for VDD, and it must share its DYN diffusion with PRE. Every other pMOS order tried (8 with KEEP apart from PRE, 19 with ZP away from column 0) has no routing at all with the rail clearance, and the two new ones with ZP in column 0 clear 7 pins of 9. A finer grid did not help (7 of 9 at ``GRID_X`` 150; no routing at ``GRID_Y`` 105), nor did Metal2 pins of the inputs' own (7, 5 and 4 of 9).
+
+Own routing in eleven columns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An eleventh column takes the pins out from under the pMOS. In the committed placement the nMOS row reads ZN, an empty column, FOOT0 and the eight inputs, and the pMOS row reads ZP over ZN, KEEP over the empty column and PRE over FOOT0, so CLK is one straight poly column and no input lies under a pMOS. The cell is 15 sites (7.20 um, 27.22 um2), which meets the specification's area row of 15 sites but is one site wider than the ten-column cell.
+
+lclayout's own router was not tried on this placement. Its routing comes from the exact model instead, kept in ``tools/`` as the generator of ``cells/dor8_1/routing.json``. Each input's pin must sit on a poly contact of its own, with no Metal2 or Via1 of another net within 0.30 um across and 0.42 um up or down of it. The chain was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Command
+     - Result
+   * - routing problem
+     - ``tools/route_graph.py`` on the placement with the committed technology file, which now holds Metal2 0.43 um from the row edges
+     - 2,179 nodes, 10,760 edges
+   * - most clear pins
+     - ``tools/route_exact.py --soft --pin-dx 300 --pin-dy 420 --pad-pins``, 2 workers, 300 s
+     - optimal, 9 of 9 (126 s); its drawing kept pin access but the block stalled at 31 violations after six iterations
+   * - every window, least wire cost
+     - the same without ``--soft``, from that solution, 1 worker, 400 s
+     - feasible; the block ended with 2 Metal2 spacing violations after 20 iterations (831 s), where the router's CLK wire met DYN's Metal2 0.3 um above the CLK pad
+   * - a wider window above CLK
+     - the same with ``--pin-window CLK=600,630``, from that solution, 2 workers, 420 s
+     - feasible, committed
+   * - record
+     - ``tools/route_record.py`` replays it through lclayout and writes ``cells/dor8_1/routing.json``
+     - lclayout's LVS passes
+
+CP-SAT runs on several workers with a limit in seconds do not repeat, so running the chain again can give another routing. The committed one is replayed by every build, and its raw-layout digest is held by ``[[rebuilt]]``. Its Metal2 lies between y 0.68 um and 3.10 um in the finished cell. With a window of 600 by 420 around CLK the same chain also routed the block (48, 14, 16 and 0 violations).
+
+On 2026-12-20 the committed drawing passed ``signoff run`` in drc, abutment, lvs, pex, lef, original and rebuilt. ``make probe`` found every one of the 1,120 pin placements (10 signal pins in 112 cases) with an access point in one pass of 178 s on 2 threads. The route trial reached zero violations at iteration 3 (42, 7, 1 and 0 violations, 50 s), against iteration 1 for the kit-only control, within the limit of control + 5, in 114 s on 2 threads.
+
+Before, the ten-column cell had A2, A4 and A5 without access in all 112 cases, Z and CLK with access in all of them, and the Fendo block of the route trial stopped in pin access on A2.
 
 CI budget
 ---------

@@ -150,7 +150,8 @@ def test_wrong_ports_fail():
 
 
 def test_lef_area(tmp_path):
-    assert char.lef_area(ROOT / "cells/dor8_1/dor8_1.lef", "dor8_1") == pytest.approx(25.4016)
+    # 15 sites of 0.48 um by the 3.78 um row
+    assert char.lef_area(ROOT / "cells/dor8_1/dor8_1.lef", "dor8_1") == pytest.approx(15 * 0.48 * 3.78)
     path = tmp_path / "a.lef"
     path.write_text("MACRO dor8_1\n  CLASS CORE ;\nEND dor8_1\n")
     with pytest.raises(char.CharacteriseError, match="no SIZE"):

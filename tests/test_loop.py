@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from fendo import loop, render, select
+from fendo import loop, place, render, select
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = """[loop]
@@ -66,12 +66,13 @@ def test_a_missing_or_garbled_grid_fails(tmp_path):
 
 
 def test_sites_agree_with_the_committed_cell():
-    # the committed dor8_1 has 10 columns, and its LEF is 6.72 um wide, 6.72 / 0.48 = 14 sites
+    # the committed dor8_1 has 11 columns, and its LEF is 7.20 um wide, 7.20 / 0.48 = 15 sites
     lef = (ROOT / "cells" / "dor8_1" / "dor8_1.lef").read_text().split()
     width = float(lef[lef.index("SIZE") + 1])
-    assert width / 0.48 == pytest.approx(14)
-    assert loop.sites(10) == 14
+    assert width / 0.48 == pytest.approx(15)
+    assert loop.sites(place.columns(ROOT / "cells" / "dor8_1" / "placement.json")) == 15
     assert loop.sites(11) == 15
+    assert loop.sites(10) == 14
     assert loop.sites(12) == 17
 
 

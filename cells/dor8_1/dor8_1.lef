@@ -6,7 +6,7 @@ MACRO dor8_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dor8_1 0 0 ;
-  SIZE 6.72 BY 3.78 ;
+  SIZE 7.2 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A0
@@ -16,7 +16,7 @@ MACRO dor8_1
       ANTENNAGATEAREA 0.065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.63 1.73 5.09 3.38 ;
+        RECT 2.17 2.01 2.63 2.82 ;
     END
   END A0
   PIN A1
@@ -26,7 +26,7 @@ MACRO dor8_1
       ANTENNAGATEAREA 0.065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.23 1.8 2.69 2.9 ;
+        RECT 2.81 2.01 3.23 3.38 ;
     END
   END A1
   PIN A2
@@ -36,7 +36,7 @@ MACRO dor8_1
       ANTENNAGATEAREA 0.065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.63 1.17 2.05 2.62 ;
+        RECT 3.45 1.73 3.83 3.38 ;
     END
   END A2
   PIN A3
@@ -46,7 +46,7 @@ MACRO dor8_1
       ANTENNAGATEAREA 0.065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.03 1.73 4.45 2.61 ;
+        RECT 4.05 1.73 4.43 3.38 ;
     END
   END A3
   PIN A4
@@ -56,7 +56,7 @@ MACRO dor8_1
       ANTENNAGATEAREA 0.065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.91 1.8 3.29 3.38 ;
+        RECT 4.65 1.73 5.03 3.38 ;
     END
   END A4
   PIN A5
@@ -66,7 +66,7 @@ MACRO dor8_1
       ANTENNAGATEAREA 0.065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.47 1.73 3.85 2.61 ;
+        RECT 5.25 1.73 5.63 3.38 ;
     END
   END A5
   PIN A6
@@ -76,7 +76,7 @@ MACRO dor8_1
       ANTENNAGATEAREA 0.065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.83 1.73 6.29 3.38 ;
+        RECT 5.85 1.73 6.23 3.38 ;
     END
   END A6
   PIN A7
@@ -86,7 +86,7 @@ MACRO dor8_1
       ANTENNAGATEAREA 0.065 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.31 1.73 5.61 3.38 ;
+        RECT 6.45 1.73 6.83 3.38 ;
     END
   END A7
   PIN CLK
@@ -96,7 +96,7 @@ MACRO dor8_1
       ANTENNAGATEAREA 0.1508 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.03 1.17 1.45 1.84 ;
+        RECT 1.57 1.73 1.99 2.62 ;
     END
   END CLK
   PIN Z
@@ -105,17 +105,12 @@ MACRO dor8_1
     ANTENNADIFFAREA 0.5197 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.21 0.63 0.51 0.93 ;
-        RECT 0.21 2.58 0.51 2.88 ;
-        RECT 3.81 2.79 4.11 3.09 ;
-      LAYER Metal2 ;
-        RECT 0.21 0.63 0.51 0.93 ;
-        RECT 0.26 0.93 0.46 2.58 ;
-        RECT 0.21 2.58 0.51 2.88 ;
-        RECT 3.81 2.79 4.11 3.09 ;
-        RECT 0.26 2.88 0.46 3.47 ;
-        RECT 3.86 3.09 4.06 3.67 ;
-        RECT 0.26 3.47 3.86 3.67 ;
+        RECT 0.15 0.63 0.45 0.93 ;
+        RECT 0.22 0.93 0.38 2.02 ;
+        RECT 1.05 1.95 1.35 2.25 ;
+        RECT 0.22 2.02 1.05 2.18 ;
+        RECT 0.22 2.18 0.38 2.4 ;
+        RECT 0.15 2.4 0.45 2.7 ;
     END
   END Z
   PIN VDD
@@ -124,11 +119,11 @@ MACRO dor8_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.81 3 1.11 3.3 ;
-        RECT 2.01 3.08 2.31 3.38 ;
-        RECT 0.88 3.3 1.04 3.56 ;
-        RECT 2.08 3.38 2.24 3.56 ;
-        RECT 0 3.56 6.72 4 ;
+        RECT 0.75 3 1.05 3.3 ;
+        RECT 1.95 3 2.25 3.3 ;
+        RECT 0.82 3.3 0.98 3.56 ;
+        RECT 2.02 3.3 2.18 3.56 ;
+        RECT 0 3.56 7.2 4 ;
     END
   END VDD
   PIN VSS
@@ -137,55 +132,59 @@ MACRO dor8_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 6.72 0.22 ;
-        RECT 0.88 0.22 1.04 0.48 ;
-        RECT 0.81 0.48 1.11 0.78 ;
+        RECT 0 -0.22 7.2 0.22 ;
+        RECT 0.82 0.22 0.98 0.48 ;
+        RECT 0.75 0.48 1.05 0.55 ;
+        RECT 1.35 0.48 1.65 0.78 ;
+        RECT 0.75 0.55 1.35 0.71 ;
+        RECT 0.75 0.71 1.05 0.78 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.01 0.63 2.31 0.93 ;
-      RECT 3.21 0.63 3.51 0.93 ;
-      RECT 4.41 0.63 4.71 0.93 ;
-      RECT 5.61 0.63 5.91 0.93 ;
-      RECT 2.61 0.68 2.91 0.98 ;
-      RECT 3.81 0.68 4.11 0.98 ;
-      RECT 5.01 0.68 5.31 0.98 ;
-      RECT 6.21 0.68 6.51 0.98 ;
-      RECT 1.41 0.69 1.71 0.99 ;
-      RECT 2.68 0.98 2.84 1.32 ;
-      RECT 3.88 0.98 4.04 1.39 ;
-      RECT 5.08 0.98 5.24 1.39 ;
-      RECT 6.28 0.98 6.44 1.55 ;
-      RECT 2.61 1.32 2.91 1.39 ;
-      RECT 2.61 1.39 2.91 1.62 ;
-      RECT 2.91 1.39 6.28 1.55 ;
-      RECT 0.51 1.95 0.81 2.18 ;
-      RECT 0.81 2.02 1.11 2.18 ;
-      RECT 1.11 2.02 1.34 2.16 ;
-      RECT 1.11 2.16 1.41 2.46 ;
-      RECT 0.51 2.18 0.81 2.25 ;
-      RECT 1.41 2.8 1.71 3.1 ;
+      RECT 2.55 0.68 2.85 0.98 ;
+      RECT 3.15 0.68 3.45 1.14 ;
+      RECT 3.75 0.68 4.05 0.99 ;
+      RECT 4.35 0.68 4.65 0.98 ;
+      RECT 4.95 0.68 5.25 0.98 ;
+      RECT 5.55 0.68 5.85 0.98 ;
+      RECT 6.15 0.68 6.45 0.99 ;
+      RECT 6.75 0.68 7.05 0.98 ;
+      RECT 1.95 0.69 2.25 0.99 ;
+      RECT 2.62 0.98 2.78 1.53 ;
+      RECT 4.42 0.98 4.58 1.39 ;
+      RECT 5.62 0.98 5.78 1.39 ;
+      RECT 6.82 0.98 6.98 1.55 ;
+      RECT 0.75 1.11 1.05 1.39 ;
+      RECT 3.22 1.14 3.38 1.39 ;
+      RECT 0.75 1.39 2.55 1.55 ;
+      RECT 2.55 1.39 2.62 1.83 ;
+      RECT 3.22 1.39 6.82 1.55 ;
+      RECT 2.62 1.53 2.85 1.83 ;
+      RECT 0.75 1.55 1.05 1.62 ;
+      RECT 1.35 2.8 1.65 3.1 ;
     LAYER Metal2 ;
-      RECT 2.01 0.63 2.31 0.68 ;
-      RECT 3.21 0.63 3.51 0.68 ;
-      RECT 4.41 0.63 4.71 0.68 ;
-      RECT 5.61 0.63 5.91 0.93 ;
-      RECT 2.01 0.68 5.61 0.88 ;
-      RECT 1.41 0.69 1.71 0.99 ;
-      RECT 2.01 0.88 2.31 0.93 ;
-      RECT 3.21 0.88 3.51 0.93 ;
-      RECT 4.41 0.88 4.71 0.93 ;
-      RECT 3.26 0.93 3.46 2.85 ;
-      RECT 1.46 0.99 1.66 1.37 ;
-      RECT 2.61 1.32 2.91 1.62 ;
-      RECT 1.46 1.37 2.61 1.57 ;
-      RECT 1.11 2.16 1.41 2.46 ;
-      RECT 1.41 2.21 1.66 2.46 ;
-      RECT 1.46 2.46 1.66 2.8 ;
-      RECT 1.41 2.8 1.71 2.85 ;
-      RECT 1.41 2.85 1.71 3.1 ;
-      RECT 1.71 2.85 3.46 3.05 ;
+      RECT 3.8 0.68 5.25 0.69 ;
+      RECT 1.95 0.69 2.25 0.89 ;
+      RECT 3.75 0.69 5.25 0.74 ;
+      RECT 6.15 0.69 6.45 0.99 ;
+      RECT 2.25 0.74 2.5 0.89 ;
+      RECT 3.75 0.74 4.95 0.88 ;
+      RECT 4.95 0.74 6.15 0.94 ;
+      RECT 3.15 0.84 3.45 0.99 ;
+      RECT 3.75 0.88 4.05 0.99 ;
+      RECT 1.95 0.89 3.15 0.99 ;
+      RECT 4.95 0.94 5.25 0.98 ;
+      RECT 2.3 0.99 3.15 1.09 ;
+      RECT 3.15 0.99 3.45 1.14 ;
+      RECT 3.8 0.99 4 1.78 ;
+      RECT 0.75 1.32 1.05 1.62 ;
+      RECT 2.55 1.53 2.85 1.58 ;
+      RECT 2.55 1.58 2.85 1.83 ;
+      RECT 2.85 1.58 3.8 1.78 ;
+      RECT 0.8 1.62 1 2.85 ;
+      RECT 1.35 2.8 1.65 3.1 ;
+      RECT 0.8 2.85 1.35 3.05 ;
   END
 END dor8_1
 

@@ -116,6 +116,9 @@ def values(gate_pitch=GATE_PITCH, grid_x=GRID_X, grid_y=GRID_Y, grid_y_offset=GR
             (l_metal1, l_metal1): rule("M1_b") + metal1_pad - rule("M1_a"),
             (l_metal2, l_metal2): rule("Mn_b") + metal2_pad - rule("Mn_a"),
             (l_via1, l_via1): rule("V1_b"),
+            # the block's power grid drops via stacks onto the rails, so Metal2 keeps Mn.b from
+            # the rails' extent
+            (l_metal2, l_border_vertical): row.rail_width // 2 + rule("Mn_b"),
         },
 
         pin_layer=l_metal1,

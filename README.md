@@ -11,7 +11,7 @@ The first cell is `dor8_1`, the footed 8-input domino OR (`Z = CLK & (A0 | ... |
 | `make loop` | the sizing loop on its default cell, `dor8_1` (`make loop CELL=...` for another): the least-area sizing that meets the cell's specification rows at tt and ss after extraction, written to `cells/CELL/` with its record `loop.csv`; with no passing point it writes the record, names the closest point and exits with an error, which is what it does for `dor8_1` today (doc/loop.rst) |
 | `make test` | sets up `.venv`, rebuilds every cell from source, runs `signoff run signoff/fendo.toml`, the pin-access probe and the small-block route trial, runs the tests and prints `signoff/pending` |
 
-Each build replays the routing committed in `cells/CELL/routing.json`, because lclayout's own router can route the same cell differently from another installation. `make route CELL=...` routes a cell again with lclayout and records the result there.
+Each build replays the routing committed in `cells/CELL/routing.json`, because lclayout's own router can route the same cell differently from another installation. `make route CELL=...` routes a cell again with lclayout's router and records the result there. The routing of `dor8_1` comes from the project's own router in `tools/` (doc/layout.rst, own routing in eleven columns).
 
 `make probe` places every cell in eight rows, at every Metal2 track phase and in both flips, and runs OpenROAD's pin access on it. `make route-trial` routes a small block of kit cells with five `dor8_1` beside the same block with kit gates in their place. A check that fails in `make test` is reported as open only while `signoff/pending` holds its row.
 
@@ -43,6 +43,7 @@ The Python module `klayout` is pinned to 0.29.12 because lclayout 0.0.18 fails i
 | `fendo/templates/` | cell templates; each renders the schematic and lclayout's deck |
 | `fendo/render.py`, `draw.py`, `digest.py`, `finish.py`, `lef.py` | the build of one cell |
 | `fendo/probe.py`, `fendo/route_trial.py` | pin access of a cell in every row and phase, and the small block that routes it |
+| `tools/route_graph.py`, `route_exact.py`, `route_record.py` | the project's own router on lclayout's routing graph (a CP-SAT model that keeps other nets' Metal2 off the input pins and the rails), the generator of the committed `cells/dor8_1/routing.json` |
 | `benches/` | sign-off decks of each cell, rendered by `fendo/bench.py` from `benches/templates` and `benches/conditions.toml`; the loop's own decks come from the same templates |
 | `cells/CELL/` | sizing, placement, schematic, Verilog model and LEF of a cell |
 | `signoff/` | sign-off configuration, specification and the pending list |
