@@ -126,7 +126,7 @@ The architecture was changed after a block of kit cells with 14 ``dor8_1`` faile
      - The loop chose the fewest sites among points meeting the specification without the probe, so a point that fails pin access could be chosen and CI would fail at the routed block. A retry with another placement could also change the sites computed from the finger pattern.
      - serious
      - The probe is a stage of every loop point and a column of its record. Only points that pass it count for the choice and for ``class_passes``, and sites come from the placement that passed.
-     - Comes with the sizing loop: a ``tests/test_select.py`` case in which the smallest point meeting the specification fails the probe.
+     - ``tests/test_select.py`` with ``tests/cases/loop_probe_failed.csv``, in which the smallest point meeting the specification fails the probe. The loop probes a point once its figures meet the rows, and its record has a probe column. The loop's own placements come from lclayout's placer and do not yet carry the eleven-column layout that made ``dor8_1``'s pins reachable (Sizing loop document).
    * - 21
      - The draw line of the budget did not follow from its basis (ten cells at about 200 s, two at a time, are 17 minutes, and about 20 with the ``dpe`` slices). The second source of pin access, klayout-pex, ngspice on the block path and the ``dpe`` disturbance runs had no line, and the total came to about 62 minutes.
      - serious
@@ -136,7 +136,7 @@ The architecture was changed after a block of kit cells with 14 ``dor8_1`` faile
      - klayout-pex needs Python 3.12 or later, which apt does not serve here, so ``.venv-kpex`` could not be installed.
      - wrong
      - None needed. Python 3.12.1 is installed under pyenv on this kind of machine.
-     - The kpex install step of ``.ci/run`` with an empty HOME comes with the characterisation of ``dor8_1``.
+     - The kpex-venv step of ``.ci/run`` (``tools/kpex_venv.sh``) installed klayout-pex 0.6.12 with an empty HOME in the clean-clone runs of 2026-12-20.
    * - 23
      - The risk that domino cells miss their kit equivalents was worked out at 0.51 um, while the technology file uses 0.60 um, where ``dand2_1``, ``dor4_1`` and ``dand4_1`` come to about 7, 9 and 9 sites against 5, 8 and 8, and a footless variant still misses.
      - minor

@@ -307,7 +307,7 @@ Before, the ten-column cell had A2, A4 and A5 without access in all 112 cases, Z
 CI budget
 ---------
 
-A run of ``.ci/run`` on a clean clone of commit ``d3ac532`` on 2026-12-20 (8 cores, with other jobs on the machine) took 1040 s: 79 s to install the Python environment, 172 s to build ``dor8_1``, 18 s for ``signoff run``, 591 s for the first pass of the pin-access probe on two threads, 88 s for the route trial on two threads and 90 s for pytest (133 tests, most of the time in the probe's own tests). The second draw of ``dor8_1`` is gone from the tests, and the raw-layout digest stands in for it. An earlier run on 2026-12-19 held ``signoff run`` to two cores in 38 s.
+A run of ``.ci/run`` on a clean clone of commit ``fbc0a7d`` on 2026-12-20, with an empty HOME and other jobs on the 8-core machine, took 1256 s. The Python environments took 49 s and 29 s, the replayed draw of ``dor8_1`` with its benches and extraction 12 s, its characterisation at tt and ss on two workers 577 s, ``signoff run`` 41 s, the first pass of the pin-access probe 203 s, the route trial 140 s and pytest 204 s (333 tests). The draw replays the committed routing, and every pin of ``dor8_1`` is now reachable, so the draw and probe lines are far below the earlier run of ``d3ac532`` (172 s and 591 s).
 
 .. list-table::
    :header-rows: 1
@@ -315,32 +315,32 @@ A run of ``.ci/run`` on a clean clone of commit ``d3ac532`` on 2026-12-20 (8 cor
    * - Step
      - 2 cores
      - Basis
-   * - install the Python environment
+   * - install both Python environments
      - 2 min
-     - 79 s measured
-   * - draw and finish ten cells, two at a time
-     - 20 min
-     - about 3 min a cell on one core at the 100-iteration limit, from ``dor8_1``
+     - 78 s measured
+   * - draw and finish ten cells
+     - 3 min
+     - 12 s measured for ``dor8_1`` with a replayed routing; ``dpe8_1`` and ``dpe4_1`` as slices not yet measured
    * - pin-access probe, first pass of each cell
-     - 10 min for ``dor8_1`` alone
-     - 591 s measured for the first pass on ``dor8_1``, whose A2 is blocked in every case; about 1 min for a kit cell with every pin open
+     - 34 min
+     - 203 s measured for ``dor8_1`` with every pin reachable, about 1 min for a small kit cell
    * - route trial
-     - 2 min
-     - 88 s measured
-   * - ``signoff run``, faults included
-     - 20 min
-     - 38 s measured for ``dor8_1`` alone; Liberty, arcs, spec, the block and the faults are not yet measured
+     - 3 min
+     - 140 s measured
    * - characterise ten cells at two corners
+     - 96 min
+     - 577 s measured for ``dor8_1`` on two workers
+   * - ``signoff run``, faults included
      - 10 min
-     - not yet measured
+     - 41 s measured for ``dor8_1`` with its two selection faults
    * - place and route both blocks
      - 7 min
      - not yet measured
    * - pytest
-     - 2 min
-     - 90 s measured
+     - 4 min
+     - 204 s measured
    * - total
-     - 73 min
+     - 159 min
      -
 
-The budget does not close yet. The probe's line grows with every blocked pin, because pin access spends seconds on each blocked pin of each of the 112 instances, so a cell whose pins are all reachable takes a small part of it. The draw line is the other one to cut, by fewer iterations from better placements, and ``dpe8_1`` cannot be drawn whole within it: an iteration of the whole cell took about 35 s, so 100 iterations took 59 minutes on one core (dpe8_1 trial above).
+The budget does not close. Characterisation is now the largest line: ``fendo.characterise`` runs each table point of each of the eight inputs as its own transient with a settling time before every edge, and ten cells at its present rate would take about an hour and a half. The probe's pin-access passes are the second largest line. Running the inputs of one table point as parallel instances in one transient, and sharing the settling time between points, are the next cuts. The probe's line assumes that every cell's pins are as reachable as those of ``dor8_1`` now are.

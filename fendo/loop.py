@@ -101,18 +101,22 @@ def write_deck(cell, size, folder):
     return schematic, deck
 
 
+def measure(cell, netlist, folder, measurements, prefix=""):
+    figures = {}
+    for measurement in measurements:
+        for corner in CORNERS:
+            found = bench.simulate(cell, measurement, corner, netlist, folder / f"{measurement}_{corner}")
+            for name in FIGURES[measurement]:
+                figures[f"{prefix}{name}_{corner}"] = found[name][0]
+    return figures
+
+
 def screen(cell, size, folder):
     """Pre-layout figures with empty junctions and no wiring, a bound that no layout beats."""
     schematic, _ = write_deck(cell, size, folder)
     netlist = folder / f"{cell}_screen.spice"
     netlist.write_text(bench.screen_netlist(schematic.read_text()))
-    figures = {}
-    for measurement in SCREEN:
-        for corner in CORNERS:
-            found = bench.simulate(cell, measurement, corner, netlist, folder / f"{measurement}_{corner}")
-            for name in FIGURES[measurement]:
-                figures[f"screen_{name}_{corner}"] = found[name][0]
-    return figures
+    return measure(cell, netlist, folder, SCREEN, "screen_")
 
 
 def screen_passes(figures, limits):
@@ -157,16 +161,6 @@ def layout_point(cell, size, placement, root, iterations, routing):
     return netlist
 
 
-def simulate_point(cell, netlist, folder):
-    figures = {}
-    for measurement in MEASURED:
-        for corner in CORNERS:
-            found = bench.simulate(cell, measurement, corner, netlist, folder / f"{measurement}_{corner}")
-            for name in FIGURES[measurement]:
-                figures[f"{name}_{corner}"] = found[name][0]
-    return figures
-
-
 def probe_point(cell, root):
     lef_path = root / "build" / "lef" / f"{cell}.lef"
     result = subprocess.run([sys.executable, "-m", "fendo.probe", cell, "--lef", str(lef_path),
@@ -189,7 +183,7 @@ def visit(cell, record, placement, root, limits, iterations, runs):
     except LoopError:
         record["stage"] = "extraction_failed"
         return record
-    record.update(simulate_point(cell, netlist, root / "build" / "sim"))
+    record.update(measure(cell, netlist, root / "build" / "sim", MEASURED))
     record["stage"] = "simulated"
     figures_pass, missed = select.verdict({**record, "probe": "pass"}, limits)
     record["probe"] = probe_point(cell, root) if figures_pass == "pass" else "not_run"
