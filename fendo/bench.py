@@ -1,15 +1,13 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import jinja2
 
-from fendo import render
+from fendo import ngspice, render
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -19,7 +17,6 @@ MEASUREMENTS = ("delay", "margin", "power")
 KEYS = ("slew_ns", "load_pf", "period_ns", "noise_v")
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 CORNERS = {
     "tt": {"section": "mos_tt", "vdd": 1.20, "temp": 25},
     "ss": {"section": "mos_ss", "vdd": 1.08, "temp": 125},
@@ -143,31 +140,18 @@ def figures(log):
 def simulate(cell, measurement, corner, netlist, folder, pdk_root=None, timeout=600):
     """Runs the loop's deck of one measurement in its own folder, one thread; returns its figures."""
     root = Path(pdk_root or os.environ.get("PDK_ROOT") or "")
-    if not str(root) or not (root / SPICEINIT).is_file():
-        raise BenchError(f"no ngspice set-up of the kit under PDK_ROOT={root}")
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
     if not Path(netlist).is_file():
         raise BenchError(f"no netlist {netlist}")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((root / SPICEINIT).read_text() + "\nset num_threads=1\n")
-    deck_path = folder / f"{cell}_{measurement}_{corner}.sp"
-    deck_path.write_text(deck(cell, measurement, corner, netlist, root))
-    environment = dict(os.environ, PDK_ROOT=str(root), PDK="ihp-sg13g2")
+    stem = f"{cell}_{measurement}_{corner}"
     try:
-        run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                             capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck_path}: ngspice did not finish") from None
-    log = run.stdout + run.stderr
-    (folder / f"{cell}_{measurement}_{corner}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^\s*Error|failed", log, re.MULTILINE):
-        raise BenchError(f"{deck_path}: ngspice failed (status {run.returncode}), see its log")
+        ngspice.spiceinit(folder, root)
+        log = ngspice.run(folder, stem, deck(cell, measurement, corner, netlist, root), root, timeout)
+    except ngspice.SpiceError as error:
+        raise BenchError(str(error)) from None
     found = figures(log)
     for name in EXPECTED[measurement]:
         if len(found.get(name, ())) != 1:
-            raise BenchError(f"{deck_path}: ngspice printed {name} {len(found.get(name, ()))} times, not once")
+            raise BenchError(f"{Path(folder) / stem}.log: ngspice printed {name} {len(found.get(name, ()))} times, not once")
     return found
 
 

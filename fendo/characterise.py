@@ -2,22 +2,19 @@ import argparse
 import itertools
 import json
 import math
-import os
 import queue
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from fendo import liberty
+from fendo import liberty, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 
 # time points of one transient
@@ -247,20 +244,11 @@ def value_of(cell, levels):
 
 # ngspice
 
-FAILED = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|meas(?:ure)?\s+tran\s+(\S+).*failed!)")
-ERRORS = re.compile(r"(?im)^.*(?:^\s*error\b|fatal|simulation\(s\) aborted|timestep too small|no such command|"
-                    r"unable to open|could not find|singular matrix|gmin stepping failed|source stepping failed).*$")
 VALUE = re.compile(r"(?m)^\s*(m\d+_\w+)\s*=\s*(\S+)")
 
 
 def read_log(text, wanted):
-    """{name: value} of the log's measures; any error, failed or missing measure or garbled number fails."""
-    failed = [name for match in FAILED.finditer(text) for name in match.groups() if name]
-    if failed:
-        raise CharacteriseError(f"measure {failed[0]} failed")
-    errors = [line.strip() for line in ERRORS.findall(text) if not FAILED.match(line)]
-    if errors:
-        raise CharacteriseError(f"ngspice: {errors[0][:160]}")
+    """{name: value} of the log's measures; a missing measure or a garbled number fails."""
     found = {}
     for name, word in VALUE.findall(text):
         try:
@@ -288,30 +276,18 @@ def kit_root():
 
 def spice_folder(runs, cell_name, corner, worker):
     folder = Path(runs) / cell_name / corner.name / f"w{worker}"
-    folder.mkdir(parents=True, exist_ok=True)
-    source = kit_root() / SPICEINIT
-    if not source.is_file():
-        raise CharacteriseError(f"the kit has no {source}")
-    (folder / ".spiceinit").write_text(source.read_text() + "\nset num_threads=1\n")
+    try:
+        ngspice.spiceinit(folder, kit_root())
+    except ngspice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
     return folder
 
 
 def run_ngspice(folder, stem, deck, timeout=TIMEOUT_S):
-    (folder / f"{stem}.sp").write_text(deck)
-    environment = os.environ | {"PDK_ROOT": str(kit_root()), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise CharacteriseError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{stem}: ngspice did not finish within {timeout} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{stem}.log").write_text(log)
-    if done.returncode != 0:
-        said = [line.strip()[:160] for line in ERRORS.findall(log)]
-        raise CharacteriseError(f"{stem}: ngspice exit code {done.returncode}" + (f" ({said[0]})" if said else ""))
-    return log
+        return ngspice.run(folder, stem, deck, kit_root(), timeout)
+    except ngspice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 # plan

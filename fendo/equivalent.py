@@ -3,8 +3,6 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +11,7 @@ from pathlib import Path
 
 import jinja2
 
-from fendo import bench
+from fendo import bench, ngspice
 
 ROOT = bench.ROOT
 EXTRACTED = ROOT / "build" / "extracted"
@@ -164,33 +162,11 @@ def switching_deck(title, corner, netlists, instances, loads, conditions, pdk_ro
 def run(deck, name, folder, pdk_root=None, timeout=600):
     """Runs one deck in the folder with one thread and returns ngspice's log."""
     root = kit_root(pdk_root)
-    if not (root / bench.SPICEINIT).is_file():
-        raise EquivalentError(f"no ngspice set-up of the kit under PDK_ROOT={root}")
-    if shutil.which("ngspice") is None:
-        raise EquivalentError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((root / bench.SPICEINIT).read_text() + "\nset num_threads=1\n")
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(deck)
-    environment = dict(os.environ, PDK_ROOT=str(root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise EquivalentError(f"{deck_path}: ngspice did not finish in {timeout} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise EquivalentError(f"{deck_path}: ngspice stopped with status {result.returncode}, see {name}.log")
-    return check_log(log, deck_path)
-
-
-def check_log(log, source):
-    failure = re.search(r"^.*(?:\berror\b|\bfailed\b).*$", log, re.IGNORECASE | re.MULTILINE)
-    if failure:
-        raise EquivalentError(f"{source}: {failure.group(0).strip()}")
-    return log
+        ngspice.spiceinit(folder, root)
+        return ngspice.run(folder, name, deck, root, timeout)
+    except ngspice.SpiceError as error:
+        raise EquivalentError(str(error)) from None
 
 
 def read_figures(log, names):

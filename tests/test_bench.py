@@ -115,5 +115,5 @@ def test_a_failed_measure_fails_the_run(tmp_path):
     # an empty subcircuit leaves every node but the sources floating, so the measures fail
     netlist = tmp_path / "dor8_1.spice"
     netlist.write_text(".subckt dor8_1 A0 A1 A2 A3 A4 A5 A6 A7 CLK Z VDD VSS\nr1 Z VSS 1k\n.ends\n")
-    with pytest.raises(bench.BenchError, match="ngspice failed"):
+    with pytest.raises(bench.BenchError, match="measure clk_z0 failed"):
         bench.simulate("dor8_1", "delay", "tt", netlist, tmp_path / "run", pdk_root="/opt/pdk")

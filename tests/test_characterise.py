@@ -5,6 +5,7 @@ import pytest
 
 from conftest import ROOT, built
 from fendo import characterise as char
+from fendo import ngspice
 
 CASES = Path(__file__).resolve().parent / "cases"
 CELL = char.CELLS["dor8_1"]
@@ -38,14 +39,15 @@ def test_recorded_run_reads():
 
 
 def test_failed_measure_fails():
-    job = clock_rise(high=())
-    with pytest.raises(char.CharacteriseError, match="measure m0_delay failed"):
-        char.read_log(recorded("char_dor8_1_no_edge.txt"), char.wanted_names(job))
+    with pytest.raises(ngspice.SpiceError, match="measure m0_delay failed"):
+        ngspice.check(CASES / "char_dor8_1_no_edge.txt", 0, [])
+    with pytest.raises(char.CharacteriseError, match="no value for m0_delay"):
+        char.read_log(recorded("char_dor8_1_no_edge.txt"), char.wanted_names(clock_rise(high=())))
 
 
 def test_ngspice_error_fails():
-    with pytest.raises(char.CharacteriseError, match="ngspice"):
-        char.read_log(recorded("char_dor8_1_no_netlist.txt"), [])
+    with pytest.raises(ngspice.SpiceError, match="exit code 1 .*Could not find include file"):
+        ngspice.check(CASES / "char_dor8_1_no_netlist.txt", 1, [])
 
 
 def test_garbled_number_fails():

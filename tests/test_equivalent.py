@@ -6,7 +6,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import built
-from fendo import bench, equivalent
+from fendo import bench, equivalent, ngspice
 
 CASES = Path(__file__).resolve().parent / "cases"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -164,15 +164,14 @@ def test_slowest_input_in_both_orders():
 
 
 def test_good_log_is_read():
-    log = (CASES / "equivalent_good.txt").read_text()
-    equivalent.check_log(log, "good")
+    log = ngspice.check(CASES / "equivalent_good.txt", 0, [])
     assert equivalent.read_figures(log, ["arc"])["arc"] == pytest.approx(1.617979e-10)
 
 
 def test_failed_measure_fails():
+    with pytest.raises(ngspice.SpiceError, match="measure arc failed"):
+        ngspice.check(CASES / "equivalent_failed.txt", 0, [])
     log = (CASES / "equivalent_failed.txt").read_text()
-    with pytest.raises(equivalent.EquivalentError, match="failed"):
-        equivalent.check_log(log, "failed")
     with pytest.raises(equivalent.EquivalentError, match="no figure for arc"):
         equivalent.read_figures(log, ["arc"])
 
