@@ -39,7 +39,7 @@ def test_grid_point_and_midpoint(tmp_path):
     delays = verilog.path_delays(verilog.read_cell(path, "dor2_1"), "Z", slew=0.0186, load=0.001)
     assert delays["CLK"] == pytest.approx((0.1, 0.1))
     middle = verilog.path_delays(verilog.read_cell(path, "dor2_1"), "Z", slew=(0.0186 + 0.3294) / 2, load=(0.001 + 0.0648) / 2)
-    assert middle["A0"] == pytest.approx((0.25, 0.25))
+    assert middle["A0"] == (pytest.approx(0.25), None)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -52,10 +52,47 @@ def test_slowest_conditional_arc_either_order(tmp_path, order):
     assert delays["CLK"] == pytest.approx((0.15, 0.5))
 
 
-def test_rise_only_arc_gives_both_edges(tmp_path):
-    path = tmp_path / "a.lib"
-    path.write_text(lib_text([]))
-    assert verilog.path_delays(verilog.read_cell(path, "dor2_1"), "Z", slew=0.0186, load=0.0648)["A0"] == pytest.approx((0.3, 0.3))
+@pytest.mark.parametrize("sense, path", [
+    ("positive_unate", "(posedge A0 => (Z : A0)) = 0.195;"),
+    ("negative_unate", "(negedge A0 => (Z : A0)) = 0.195;"),
+])
+def test_rise_only_arc_writes_only_its_rise(tmp_path, sense, path):
+    lib = tmp_path / "a.lib"
+    lib.write_text(lib_text([]).replace('related_pin : "A0";', f'related_pin : "A0"; timing_sense : {sense};'))
+    model = tmp_path / "dor2_1.v"
+    model.write_text(MODEL)
+    assert verilog.main(["dor2_1", "--lib", str(lib), "--model", str(model)]) == 0
+    assert f"\t\t{path}" in model.read_text().splitlines()
+    assert verilog.path_delays(verilog.read_cell(lib, "dor2_1"), "Z", slew=0.0186, load=0.0648)["A0"] == (pytest.approx(0.3), None)
+
+
+def test_fall_only_arc_writes_only_its_fall():
+    block = verilog.specify({"A0": (None, 0.2)}, "Z", {"A0": ["positive_unate"]})
+    assert "\t\t(negedge A0 => (Z : A0)) = 0.200;" in block.splitlines()
+
+
+def test_one_edge_arc_of_two_senses_fails():
+    with pytest.raises(verilog.VerilogError, match="positive_unate and negative_unate"):
+        verilog.specify({"A0": (0.2, None)}, "Z", {"A0": ["positive_unate", "negative_unate"]})
+
+
+def test_both_edges_write_one_path():
+    block = verilog.specify({"CLK": (0.27, 0.281)}, "Z", {})
+    assert block.splitlines()[1] == "\t\t(CLK => Z) = (0.270, 0.281);"
+
+
+@pytest.mark.parametrize("sense", ["non_unate", None])
+def test_one_edge_arc_without_a_sense_fails(tmp_path, sense, capsys):
+    lib = tmp_path / "a.lib"
+    text = lib_text([])
+    if sense:
+        text = text.replace('related_pin : "A0";', f'related_pin : "A0"; timing_sense : {sense};')
+    lib.write_text(text)
+    model = tmp_path / "dor2_1.v"
+    model.write_text(MODEL)
+    assert verilog.main(["dor2_1", "--lib", str(lib), "--model", str(model)]) == 1
+    assert "input edge that drives it is unknown" in capsys.readouterr().err
+    assert model.read_text() == MODEL
 
 
 def test_point_outside_the_table_fails(tmp_path):
