@@ -16,6 +16,7 @@ LOW, HIGH = 0.5, 2.0
 TIMEOUT_S = 900
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+VERSION = re.compile(r"\d+(?:\.\d+)+")
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
 
 # runs under .venv-kpex, whose klayout module reads the LVSDB that klayout-pex wrote
@@ -189,7 +190,10 @@ def run_kpex(cell, gds, schematic, out, venv=KPEX_VENV, timeout=TIMEOUT_S):
     version_log = out / "kpex.version"
     if _run([str(kpex), "--version"], version_log, 60, env):
         raise KpexError(f"kpex --version failed; see {version_log}")
-    version = version_log.read_text().split()[-1:] or ["unknown"]
+    words = version_log.read_text().split()
+    if not words or not VERSION.fullmatch(words[-1]):
+        raise KpexError(f"cannot read klayout-pex's version from {version_log}")
+    version = words[-1]
 
     # schematic names of the layout's nets
     databases = sorted(run.glob(f"*/{cell}.lvsdb.gz"))
@@ -206,7 +210,7 @@ def run_kpex(cell, gds, schematic, out, venv=KPEX_VENV, timeout=TIMEOUT_S):
     if tops not in (["Match"], ["MatchWithWarning"]):
         raise KpexError(f"klayout-pex's LVS of {cell} against {lvs_schematic} gives {tops or 'no circuit'}, "
                         f"so its nets have no schematic names; see {run}")
-    return netlist, found["nets"], seconds, version[0]
+    return netlist, found["nets"], seconds, version
 
 
 def compare(magic_capacitors, kpex_capacitors, names, nets=NETS):

@@ -171,3 +171,11 @@ def test_fixture_run_passes(tmp_path, capsys):
 def test_lvs_mismatch_fails(tmp_path, capsys):
     assert run_with(tmp_path, fake_venv(tmp_path, KPEX_WRITES, net_map("NoMatch"))) == 1
     assert "no schematic names" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("printed", ["", "kpex", "kpex unknown", "kpex 0.6.x"])
+def test_unreadable_version_fails(tmp_path, capsys, printed):
+    script = KPEX_WRITES.replace('echo "kpex 0.0.0"', f'echo "{printed}"')
+    assert run_with(tmp_path, fake_venv(tmp_path, script, net_map("Match"))) == 1
+    assert "cannot read klayout-pex's version" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "report.json").exists()
