@@ -34,6 +34,14 @@ class LoopError(Exception):
     pass
 
 
+class StepError(LoopError):
+    """A drawing step of one point that failed, with the stage that its record takes."""
+
+    def __init__(self, stage, message):
+        super().__init__(message)
+        self.stage = stage
+
+
 def read_grid(path):
     try:
         table = tomllib.loads(Path(path).read_text())
@@ -143,21 +151,25 @@ def layout_point(cell, size, placement, root, iterations, routing):
     """Draws, finishes and extracts one point in a worker's root; returns the extracted netlist."""
     schematic, deck = write_deck(cell, size, root / "cells" / cell)
     raw = root / "build" / "raw"
-    draw.draw(cell, deck, raw, placement, iterations=iterations, record=routing)
+    try:
+        draw.draw(cell, deck, raw, placement, iterations=iterations, record=routing)
+    except draw.DrawError as error:
+        raise StepError("layout_failed", str(error)) from None
     gds = root / "build" / "gds" / f"{cell}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
-    for command in (
-        [sys.executable, "-m", "fendo.finish", cell, str(raw / f"{cell}.gds"), str(gds), "--schematic", str(schematic)],
-        [sys.executable, "-m", "fendo.lef", cell, str(gds), str(root / "build" / "lef" / f"{cell}.lef"),
-         "--schematic", str(schematic)],
-        ["signoff", "extract", "signoff/fendo.toml", cell, "--out", "build/signoff/extract"],
+    for stage, command in (
+        ("finish_failed", [sys.executable, "-m", "fendo.finish", cell, str(raw / f"{cell}.gds"), str(gds),
+                           "--schematic", str(schematic)]),
+        ("lef_failed", [sys.executable, "-m", "fendo.lef", cell, str(gds), str(root / "build" / "lef" / f"{cell}.lef"),
+                        "--schematic", str(schematic)]),
+        ("extraction_failed", ["signoff", "extract", "signoff/fendo.toml", cell, "--out", "build/signoff/extract"]),
     ):
         result = subprocess.run(command, cwd=root if command[0] == "signoff" else ROOT, capture_output=True, text=True)
         if result.returncode != 0:
-            raise LoopError(f"{' '.join(command[:4])}: {(result.stderr or result.stdout).strip()[-300:]}")
+            raise StepError(stage, f"{' '.join(command[:4])}: {(result.stderr or result.stdout).strip()[-300:]}")
     netlist = root / "build" / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
-        raise LoopError(f"signoff extract wrote no {netlist}")
+        raise StepError("extraction_failed", f"signoff extract wrote no {netlist}")
     return netlist
 
 
@@ -177,11 +189,8 @@ def visit(cell, record, placement, root, limits, iterations, runs):
     record["routing_file"] = Path(runs) / cell / "points" / f"p{record['point']}" / "routing.json"
     try:
         netlist = layout_point(cell, size, placement, root, iterations, record["routing_file"])
-    except draw.DrawError:
-        record["stage"] = "layout_failed"
-        return record
-    except LoopError:
-        record["stage"] = "extraction_failed"
+    except StepError as error:
+        record["stage"], record["failure"] = error.stage, str(error)
         return record
     record.update(measure(cell, netlist, root / "build" / "sim", MEASURED))
     record["stage"] = "simulated"
@@ -190,6 +199,19 @@ def visit(cell, record, placement, root, limits, iterations, runs):
     record["verdict"], record["missed"] = select.verdict(record, limits)
     record["missed"] = ";".join(record["missed"])
     return record
+
+
+def delay_limit(limits):
+    """The max of the CLK-to-Z row, which scales the screen's delay margin."""
+    high = limits["clk_z_ps"][1]
+    if high is None or high <= 0:
+        raise LoopError(f"the clk_z_ps row has max {high}, and the screen's delay margin needs a positive max")
+    return high
+
+
+def screen_margin(record, high):
+    """The share of the delay limit that the slower screen delay at ss leaves."""
+    return (high - max(record["screen_clk_z_ps_ss"], record["screen_in_z_ps_ss"])) / high
 
 
 def batch(members, workers):
@@ -254,6 +276,7 @@ def plot(path, records, limits):
 
 def run(cell, spec, grid_path, runs, workers, out, log=print):
     limits = select.limits(cell, spec)
+    high = delay_limit(limits)
     settings, grid = read_grid(grid_path)
     widths = render.max_widths()
     records = []
@@ -287,10 +310,8 @@ def run(cell, spec, grid_path, runs, workers, out, log=print):
 
     # visit the site classes in rising order
     roots = [worker_root(runs, cell, worker) for worker in range(workers)]
-    high = limits["clk_z_ps"][1]
     for record in records:
-        slow = max(record["screen_clk_z_ps_ss"], record["screen_in_z_ps_ss"])
-        record["margin"] = (high - slow) / high if high else 0.0
+        record["margin"] = screen_margin(record, high)
         record["screen_power"] = max(record["screen_clk_uw_tt"], record["screen_clk_uw_ss"])
     for site_class in sorted({record["sites"] for record in records if record["stage"] == "not_drawn"}):
         members = [record for record in records if record["stage"] == "not_drawn" and record["sites"] == site_class]
@@ -306,7 +327,8 @@ def run(cell, spec, grid_path, runs, workers, out, log=print):
                     record = job.result()
                     passes += record["verdict"] == "pass"
                     log(f"point {record['point']:3d}  {record['sites']:2d} sites  {record['stage']}  "
-                        f"{record['verdict']}{'  missed ' + record['missed'] if record['missed'] else ''}")
+                        f"{record['verdict']}{'  missed ' + record['missed'] if record['missed'] else ''}"
+                        f"{'  ' + record['failure'] if record.get('failure') else ''}")
         if passes:
             break
 

@@ -15,7 +15,8 @@ SCREEN_COLUMNS = tuple(f"screen_{figure}_{corner}" for figure in SCREENED for co
 POST_COLUMNS = tuple(f"{figure}_{corner}" for figure in FIGURES for corner in CORNERS)
 COLUMNS = ("point", *SIZING, "pattern", "sites", "stage", *SCREEN_COLUMNS, *POST_COLUMNS,
            "probe", "verdict", "missed")
-STAGES = ("screened_out", "not_drawn", "layout_failed", "probe_failed", "extraction_failed", "simulated")
+STAGES = ("screened_out", "not_drawn", "layout_failed", "finish_failed", "lef_failed", "extraction_failed",
+          "probe_failed", "simulated")
 PROBES = ("pass", "fail", "not_run")
 VERDICTS = ("pass", "fail", "not_judged")
 MISSES = tuple(f"{figure}@{corner}" for figure in FIGURES for corner in CORNERS)

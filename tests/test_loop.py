@@ -141,3 +141,93 @@ def test_the_loop_reads_its_rows_from_the_limits_file():
     assert set(found) == set(LIMITS)
     assert found["clk_z_ps"][1] == 200
     assert render.SIZES == tuple(loop.COLUMNS[1:1 + len(render.SIZES)])
+
+
+# drawing stages
+
+SIZE = {"pulldown_w": 0.5, "footer_w": 0.66, "precharge_w": 0.5, "keeper_w": 0.22, "keeper_l": 0.13,
+        "out_n_w": 0.45, "out_p_w": 0.9}
+
+
+class Finished:
+    def __init__(self, returncode):
+        self.returncode, self.stdout, self.stderr = returncode, "", f"exit {returncode}"
+
+
+def visit_failing(tmp_path, monkeypatch, failing, draws=True):
+    """Visits one point with every step stood in for, the step whose command holds failing exiting 1."""
+    def draw_stand_in(*args, **kwargs):
+        if not draws:
+            raise loop.draw.DrawError("lclayout failed on dor8_1 (exit 1)")
+
+    def run_stand_in(command, **kwargs):
+        return Finished(1 if failing in command else 0)
+
+    monkeypatch.setattr(loop.draw, "draw", draw_stand_in)
+    monkeypatch.setattr(loop.subprocess, "run", run_stand_in)
+    record = {"point": 3, **SIZE}
+    return loop.visit("dor8_1", record, None, tmp_path / "root", LIMITS, 1, tmp_path / "runs")
+
+
+@pytest.mark.parametrize("failing, stage", [
+    ("fendo.finish", "finish_failed"),
+    ("fendo.lef", "lef_failed"),
+    ("extract", "extraction_failed"),
+])
+def test_each_drawing_step_has_its_own_stage(tmp_path, monkeypatch, failing, stage):
+    record = visit_failing(tmp_path, monkeypatch, failing)
+    assert record["stage"] == stage
+    assert "exit 1" in record["failure"]
+
+
+def test_a_failed_draw_is_a_layout_failure(tmp_path, monkeypatch):
+    record = visit_failing(tmp_path, monkeypatch, "nothing", draws=False)
+    assert record["stage"] == "layout_failed"
+    assert "lclayout failed" in record["failure"]
+
+
+def test_an_extraction_without_its_netlist_fails(tmp_path, monkeypatch):
+    record = visit_failing(tmp_path, monkeypatch, "nothing")
+    assert record["stage"] == "extraction_failed"
+    assert "wrote no" in record["failure"]
+
+
+def test_every_failure_stage_reads_back(tmp_path):
+    records = [{"point": point, **SIZE, "pattern": "f1p1n1P1", "sites": 14, "stage": stage, **screen_figures(150.0),
+                "probe": "not_run", "verdict": "not_judged", "missed": ""}
+               for point, stage in enumerate(("layout_failed", "finish_failed", "lef_failed", "extraction_failed"))]
+    path = tmp_path / "loop.csv"
+    loop.write_record(path, records, "dor8_1")
+    assert [record["stage"] for record in select.read_record(path)] == [record["stage"] for record in records]
+
+
+def test_the_committed_record_reads():
+    records = select.read_record(ROOT / "cells" / "dor8_1" / "loop.csv")
+    assert len(records) == 16 and {record["stage"] for record in records} == {"screened_out"}
+
+
+# screen delay margin
+
+def test_delay_limit_needs_a_positive_max():
+    assert loop.delay_limit(LIMITS) == 200.0
+    assert loop.delay_limit(dict(LIMITS, clk_z_ps=(None, 1e-9))) == 1e-9
+    for bounds in ((None, None), (100.0, None), (None, 0.0), (None, -1.0)):
+        with pytest.raises(loop.LoopError, match="positive max"):
+            loop.delay_limit(dict(LIMITS, clk_z_ps=bounds))
+
+
+@pytest.mark.parametrize("clock, data", [(150.0, 180.0), (180.0, 150.0)])
+def test_screen_margin_takes_the_slower_delay_in_both_orders(clock, data):
+    record = {"screen_clk_z_ps_ss": clock, "screen_in_z_ps_ss": data}
+    assert loop.screen_margin(record, 200.0) == pytest.approx(0.1)
+
+
+def test_a_limits_file_without_a_delay_max_stops_the_loop(tmp_path):
+    spec = (ROOT / "signoff" / "fendo.limits.toml").read_text()
+    row = 'figure = "dor8_1_delay.clk_z_ps"\nmax = 200\n'
+    assert row in spec
+    path = tmp_path / "limits.toml"
+    path.write_text(spec.replace(row, row.replace("max = 200", "min = 1")))
+    with pytest.raises(loop.LoopError, match="positive max"):
+        loop.run("dor8_1", path, tmp_path / "none.toml", tmp_path / "runs", 1, tmp_path / "out", log=lambda text: None)
+    assert not (tmp_path / "runs").exists()
