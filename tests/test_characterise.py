@@ -92,6 +92,63 @@ def test_lost_leakage_state_fails():
     assert char.evaluate(CELL, job, {"m0_leak": 1e-10, "m0_level": 1.19}) == [1e-10]
 
 
+EPSILON = 1e-6
+
+
+@pytest.mark.parametrize("offset, settled", [
+    (-0.02 * 1.2 - EPSILON, False), (-0.02 * 1.2 + EPSILON, True),
+    (0.02 * 1.2 - EPSILON, True), (0.02 * 1.2 + EPSILON, False),
+])
+def test_settling_limit_of_a_rising_output(offset, settled):
+    job = clock_rise()
+    values = char.read_log(recorded("char_dor8_1_clk_rise.txt"), char.wanted_names(job)) | {"m0_out": 1.2 + offset}
+    if settled:
+        char.evaluate(CELL, job, values)
+    else:
+        with pytest.raises(char.CharacteriseError, match="not settled"):
+            char.evaluate(CELL, job, values)
+
+
+@pytest.mark.parametrize("offset, settled", [(0.02 * 1.2 - EPSILON, True), (0.02 * 1.2 + EPSILON, False)])
+def test_settling_limit_of_a_low_output(offset, settled):
+    # A0 low throughout leaves Z low when CLK rises
+    job = clock_rise(high=())
+    values = {"m0_out": offset, "m0_vddq": -1e-15, "m0_steps": 2000, "m0_delay": 1e-10, "m0_transition": 3e-11}
+    if settled:
+        char.evaluate(CELL, job, values)
+    else:
+        with pytest.raises(char.CharacteriseError, match="not settled"):
+            char.evaluate(CELL, job, values)
+
+
+@pytest.mark.parametrize("state, level, kept", [
+    (("A0",), 1.2 - 0.12 - EPSILON, False), (("A0",), 1.2 - 0.12 + EPSILON, True),
+    (("A0",), 1.2 + 0.12 - EPSILON, True), (("A0",), 1.2 + 0.12 + EPSILON, False),
+    ((), 0.12 - EPSILON, True), ((), 0.12 + EPSILON, False), ((), -0.12 - EPSILON, False),
+])
+def test_leakage_level_limits(state, level, kept):
+    job = char.Job("leakage", TT, states=[char.levels(CELL, state, clock=1)])
+    values = {"m0_leak": 1e-10, "m0_level": level}
+    if kept:
+        assert char.evaluate(CELL, job, values) == [1e-10]
+    else:
+        with pytest.raises(char.CharacteriseError, match="lost its output level"):
+            char.evaluate(CELL, job, values)
+
+
+@pytest.mark.parametrize("name", ["m0_delay", "m0_transition"])
+@pytest.mark.parametrize("value, kept", [(0.0, False), (-1e-15, False), (1e-15, True)])
+def test_zero_delay_or_slew_fails(name, value, kept):
+    job = clock_rise()
+    values = char.read_log(recorded("char_dor8_1_clk_rise.txt"), char.wanted_names(job)) | {name: value}
+    if kept:
+        result, = char.evaluate(CELL, job, values)
+        assert result[name[3:]] == value
+    else:
+        with pytest.raises(char.CharacteriseError, match="zero or less"):
+            char.evaluate(CELL, job, values)
+
+
 # running ngspice
 
 def test_one_trial_in_ngspice(tmp_path):
