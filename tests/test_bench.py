@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from fendo import bench
@@ -5,6 +7,7 @@ from fendo import bench
 SIZE = {"pulldown_w": 0.5, "footer_w": 0.66, "precharge_w": 0.5, "keeper_w": 0.22, "keeper_l": 0.13,
         "out_n_w": 0.45, "out_p_w": 0.9}
 CONDITIONS = {"slew_ns": 0.0966, "load_pf": 0.0234, "period_ns": 2, "noise_v": 0.15}
+PDK_ROOT = os.environ["PDK_ROOT"]
 
 
 @pytest.mark.parametrize("measurement", bench.MEASUREMENTS)
@@ -13,7 +16,7 @@ def test_loop_deck_measures_what_signoff_measures(measurement, corner, tmp_path)
     netlist = tmp_path / "dor8_1.spice"
     netlist.write_text("* extracted\n")
     signoff = bench.deck("dor8_1", measurement, size=SIZE, bench_conditions=CONDITIONS)
-    loop = bench.deck("dor8_1", measurement, corner, netlist, pdk_root="/opt/pdk", size=SIZE,
+    loop = bench.deck("dor8_1", measurement, corner, netlist, pdk_root=PDK_ROOT, size=SIZE,
                       bench_conditions=CONDITIONS)
     assert signoff.splitlines()[0] == loop.splitlines()[0]
     assert bench.measurement_lines(signoff) == bench.measurement_lines(loop)
@@ -67,10 +70,10 @@ def test_unknown_measurement_or_corner_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.deck("dor8_1", "gain", size=SIZE, bench_conditions=CONDITIONS)
     with pytest.raises(bench.BenchError):
-        bench.deck("dor8_1", "delay", "ff", tmp_path / "x.spice", pdk_root="/opt/pdk", size=SIZE,
+        bench.deck("dor8_1", "delay", "ff", tmp_path / "x.spice", pdk_root=PDK_ROOT, size=SIZE,
                    bench_conditions=CONDITIONS)
     with pytest.raises(bench.BenchError):
-        bench.deck("dor8_1", "delay", "tt", None, pdk_root="/opt/pdk", size=SIZE, bench_conditions=CONDITIONS)
+        bench.deck("dor8_1", "delay", "tt", None, pdk_root=PDK_ROOT, size=SIZE, bench_conditions=CONDITIONS)
 
 
 def test_figures_are_read_as_ngspice_prints_them():
@@ -105,7 +108,7 @@ def test_screen_netlist_empties_every_junction():
 
 def test_simulation_without_its_netlist_or_kit_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="no netlist"):
-        bench.simulate("dor8_1", "power", "tt", tmp_path / "missing.spice", tmp_path / "run", pdk_root="/opt/pdk")
+        bench.simulate("dor8_1", "power", "tt", tmp_path / "missing.spice", tmp_path / "run", pdk_root=PDK_ROOT)
     (tmp_path / "x.spice").write_text("* empty\n")
     with pytest.raises(bench.BenchError, match="PDK_ROOT"):
         bench.simulate("dor8_1", "power", "tt", tmp_path / "x.spice", tmp_path / "run", pdk_root=tmp_path / "nokit")
@@ -116,4 +119,4 @@ def test_a_failed_measure_fails_the_run(tmp_path):
     netlist = tmp_path / "dor8_1.spice"
     netlist.write_text(".subckt dor8_1 A0 A1 A2 A3 A4 A5 A6 A7 CLK Z VDD VSS\nr1 Z VSS 1k\n.ends\n")
     with pytest.raises(bench.BenchError, match="measure clk_z0 failed"):
-        bench.simulate("dor8_1", "delay", "tt", netlist, tmp_path / "run", pdk_root="/opt/pdk")
+        bench.simulate("dor8_1", "delay", "tt", netlist, tmp_path / "run", pdk_root=PDK_ROOT)

@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from conftest import ROOT, built
@@ -46,3 +48,23 @@ def test_old_log_is_not_read_as_this_run(tmp_path):
     with pytest.raises(draw.DrawError):
         draw.draw("dor8_1", deck, out, ROOT / "cells/dor8_1/placement.json")
     assert "converged\": false" in (out / "dor8_1.route.json").read_text()
+
+
+def test_every_draw_works_in_a_folder_of_its_own(tmp_path, monkeypatch):
+    folders = []
+
+    def lclayout_stand_in(command, cwd, **kwargs):
+        folders.append(cwd)
+        assert (cwd / "cell.sp").is_file() and not (cwd / "out" / "dor8_1.gds").exists()
+        return subprocess.CompletedProcess(command, 1, "", "")
+
+    monkeypatch.setattr(draw.subprocess, "run", lclayout_stand_in)
+    deck = tmp_path / "dor8_1.sp"
+    deck.write_text(".subckt dor8_1 A Z VDD VSS\n.ends\n")
+    placement = ROOT / "cells/dor8_1/placement.json"
+    for out in ("first", "second"):
+        with pytest.raises(draw.DrawError):
+            draw.draw("dor8_1", deck, tmp_path / out, placement)
+    assert len(set(folders)) == 2
+    assert len({len(str(folder)) for folder in folders}) == 1
+    assert not any(folder.exists() for folder in folders)
