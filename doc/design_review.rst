@@ -91,12 +91,12 @@ The architecture of the Fendo library and its encoder block was read before any 
      - The noise margin is signed off only at tt and ss, but the leakage of eight parallel pull-downs at the noise level is worst at ff and 125 C. A keeper that just passes at tt and ss may let ``dor8_1`` give a false 1 on fast, hot silicon.
      - serious
      - The ff_hot corner (mos_ff, 1.32 V, 125 C) becomes a required corner of the margin row, both in the choice of the loop and in sign-off.
-     - A schematic run of ``tests/cases/dor8_1_margin_corners.sp`` on 2026-12-19, with the hand sizing of ``dor8_1``, gave 579 mV at tt, 519 mV at ss and 625 mV at ff_hot, so ff_hot does not bind for this keeper. It stays required because the loop may choose a weaker one. The margin row gets the corner with its bench, in the characterisation of ``dor8_1``, and the case stands in the pending list until then.
+     - A schematic run of ``tests/cases/dor8_1_margin_corners.sp`` on 2026-12-19, with the first sizing of ``dor8_1``, gave 579 mV at tt, 519 mV at ss and 625 mV at ff_hot, so ff_hot does not bind for this keeper. It stays required because the loop may choose a weaker one. The margin bench ``benches/dor8_1_margin.sp`` runs in ``signoff run`` at tt and ss, but ``signoff/fendo.limits.toml`` has no ff_hot corner, and the corner lists of the bench writer, the characteriser, the kit-equivalent runs, the loop and its selection hold tt and ss alone. The case stands in the pending list until the corner is added.
    * - 17
      - The two ``dpe`` constraint runs move P0 near the falling edge of CLK and watch EP7, but an early P0 there disturbs EP0 rather than EP7, and setup is never exercised. Setup fails at the rising edge, where P0 rising just before CLK leaves !P0 high and EP7 rises falsely.
      - serious
      - Setup is tested by raising P0 around the rising edge of CLK with P7 high and watching EP7. Hold is tested around the falling edge, watching EP0 when P0 rises and EP7 when P0 falls.
-     - Comes with the ``dpe`` cells, which are not built yet. The case stands in the pending list until then.
+     - ``dpe8_1`` is drawn, and signoff's logic check passes on its extracted netlist in all 512 vector cases at tt and ss, but its Pi setup and hold runs are not written yet, and ``dpe4_1`` is not built. The case stands in the pending list until then.
 
 Row-ready pins and ``dpe8_1`` slices
 ------------------------------------
@@ -121,7 +121,7 @@ The architecture was changed after a block of kit cells with 14 ``dor8_1`` faile
      - An interior ``dpe8_1`` slice shares one chain node with each neighbour, and its chain device is the only device that touches both, so the two nodes cannot both lie in edge columns. CLK had no free track except over the rails, where the power grid drops its via stacks. The joins add about 0.25 fF to each chain node, about 1.8 fF on the chain that the dynamic node of EP7 shares.
      - serious
      - Each shared node gets a second diffusion in the edge column of the slice, joined inside the slice by lclayout. CLK runs on a track inside the rails. The joined cell is measured again, and the fallback (a whole-cell route from the slice placements end to end) is tried on one slice pair first.
-     - Comes with ``dpe8_1``, which is not built yet: its margin bench on the extracted joined cell and the slice study in the Layout document.
+     - ``dpe8_1`` is drawn in these slices and joined (Layout document, dpe8_1 in slices). In Magic's extraction of the CI run of ``1fc117d`` its chain nodes c1 to c6 carry 1.20 fF to 1.22 fF each. Its margin bench on the extracted joined cell is not written yet, and the case stands in the pending list until then.
    * - 20
      - The loop chose the fewest sites among points meeting the specification without the probe, so a point that fails pin access could be chosen and CI would fail at the routed block. A retry with another placement could also change the sites computed from the finger pattern.
      - serious

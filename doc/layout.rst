@@ -1,7 +1,7 @@
 Layout
 ======
 
-Every cell is drawn by lclayout 0.0.18 from a placement committed in ``cells/CELL/placement.json`` and Fendo's own technology file ``fendo/tech/sg13g2.py``. ``fendo.finish`` then adds what lclayout does not draw at the kit's row edges, and ``fendo.lef`` writes the abstract from the finished GDS. The figures below are from runs on this machine on 2026-12-19, with the run folders named where they matter.
+Every cell is drawn by lclayout 0.0.18 from a placement committed in ``cells/CELL/placement.json`` and Fendo's own technology file ``fendo/tech/sg13g2.py``. ``fendo.finish`` then adds what lclayout does not draw at the kit's row edges, and ``fendo.lef`` writes the abstract from the finished GDS. The figures below are from runs of 2026-12-19 with the kit in ``$PDK_ROOT`` and the OpenROAD flow in ``$FLOW_HOME``, and the run folders are named where they matter.
 
 Technology file
 ---------------
@@ -46,7 +46,7 @@ lclayout's own well taps are disabled by an enclosure that no well can meet, bec
 Repeatable draws
 ----------------
 
-Two draws of the same inputs at a 0.63 um pitch, started together, ended differently: one failed after 100 iterations and the other converged after 62 (run folders ``s630`` and ``s630r``). lclayout's router breaks ties in set and memory order. A fixed ``PYTHONHASHSEED`` and ``setarch --addr-no-randomize`` made draws repeat on one installation, but not across installations. On 2026-12-20 a clean clone of commit ``fe8f015`` in ``/tmp/ci_clone``, run by ``.ci/run`` with a minimal environment, failed to route ``dor8_1`` within 100 iterations (231 s), while the same commit converged in 69 iterations from ``/work/main``. A fixed environment, relative paths and a fresh folder of fixed name length for every run did not help: the clone still failed (262 s) and the main tree still converged. The heap follows everything that the interpreter allocates before routing, including the length of the paths into its own installation.
+Two draws of the same inputs at a 0.63 um pitch, started together, ended differently: one failed after 100 iterations and the other converged after 62 (run folders ``s630`` and ``s630r``). lclayout's router breaks ties in set and memory order. A fixed ``PYTHONHASHSEED`` and ``setarch --addr-no-randomize`` made draws repeat on one installation, but not across installations. On 2026-12-20 ``.ci/run``, with a minimal environment in a fresh clone of commit ``fe8f015`` on the same machine (the kit taken from ``$PDK_ROOT`` and the flow from ``$FLOW_HOME`` as installed there), failed to route ``dor8_1`` within 100 iterations (231 s), while the same commit converged in 69 iterations in the working tree that it was cloned from. A fixed environment, relative paths and a fresh folder of fixed name length for every run did not help. The clone still failed (262 s), and the working tree still converged. The heap follows everything that the interpreter allocates before routing, including the length of the paths into its own installation.
 
 The routing is therefore recorded once and replayed by every build. ``make route CELL=...`` runs lclayout's own router on the committed placement and keeps the trees that it returns in ``cells/CELL/routing.json`` (``fendo.lclayout_run``). Every other draw hands lclayout those trees in place of routing, and lclayout draws, checks and finishes the layout as before. lclayout numbers the virtual terminal and pin nodes in set order, so they are recorded by the physical node that each one joins. A replay from the clone and one from the main tree gave the raw layout of the committed digest, in 14 s and 17 s against about 170 s for routing. A replay stops with an error when a recorded edge is missing from the routing graph, a virtual node is ambiguous, or a net or a routing step differs. Every build still writes the per-layer digest of the raw layout (``fendo.digest``, committed as ``cells/CELL/CELL.digest``), and the ``[[rebuilt]]`` check holds it equal to the committed one. The sizing loop routes each point that it draws with lclayout's own router and records its routing beside the point.
 
@@ -120,7 +120,7 @@ Three other placements of the pMOS row at 0.54 um (the keeper moved to the middl
 
 An iteration took 2 to 3 s at every pitch, and the router's peak memory was about 260 MB. A grid of half the gate pitch routed where a third of the pitch did not, once pads were spaced.
 
-The committed ``dor8_1`` (hand sizing of ``cells/dor8_1/sizing.toml``) converged after 69 iterations in 190 s, well inside the limit of 100, and is 14 sites wide (6.72 um, 25.40 um2). The smallest kit equivalent, two ``sg13g2_nor4_1`` and one ``sg13g2_nand2_1``, is 16 sites. lclayout's placer gave the final deck another placement, which did not converge at 0.60 um within 100 iterations but did at 0.63 um after 39. The committed placement is the one that the placer found for the trial deck, which has the same devices and nets, with the device names of the template.
+The ten-column ``dor8_1`` of this study (the first sizing of ``cells/dor8_1/sizing.toml``) converged after 69 iterations in 190 s, well inside the limit of 100, and was 14 sites wide (6.72 um, 25.40 um2). The smallest kit equivalent, two ``sg13g2_nor4_1`` and one ``sg13g2_nand2_1``, is 16 sites. lclayout's placer gave the final deck another placement, which did not converge at 0.60 um within 100 iterations but did at 0.63 um after 39. The study's placement is the one that the placer found for the trial deck, which has the same devices and nets, with the device names of the template. The committed cell is the eleven-column one described under Own routing in eleven columns, 15 sites wide (7.20 um, 27.22 um2).
 
 dpe8_1 trial
 ------------

@@ -19,6 +19,6 @@ First run on dor8_1
 
 The grid holds 16 points: pull-down 0.5 or 0.66 um, footer 0.66 or 1.32 um, output nMOS 0.3 or 0.45 um and output pMOS 0.9 or 1.8 um, with the precharge at 0.5 um and the keeper at 0.22 um by 0.13 um. The four finger patterns came to 10 columns (14 sites) with one footer finger and 11 columns (15 sites) with two. Placing them took 132 s to 318 s each on a loaded machine.
 
-No point passed the screen, so none was drawn. The loop's placements come from lclayout's placer, which knows nothing of pin access, and their ten-column patterns have the input band of the ten-column cell that failed the probe. The committed placement of ``dor8_1`` is the eleven-column one of the layout study, with its own routing, so a point that passes will also need a placement and routing of that kind before it counts. The closest was point 13 (pull-down 0.66 um, footer 1.32 um, output nMOS 0.3 um, output pMOS 1.8 um, 15 sites), whose CLK-to-Z delay at ss was 224 ps on the screen, 12% over the 200 ps row, and the screen is a lower bound on any layout of the same point. The record is ``cells/dor8_1/loop.csv``, and ``dor8_1`` keeps its hand sizing.
+No point passed the screen, so none was drawn. The loop's placements come from lclayout's placer, which knows nothing of pin access, and their ten-column patterns have the input band of the ten-column cell that failed the probe. The committed placement of ``dor8_1`` is the eleven-column one of the layout study, with its own routing, so a point that passes will also need a placement and routing of that kind before it counts. The closest was point 13 (pull-down 0.66 um, footer 1.32 um, output nMOS 0.3 um, output pMOS 1.8 um, 15 sites), whose CLK-to-Z delay at ss was 224 ps on the screen, 12% over the 200 ps row, and the screen is a lower bound on any layout of the same point. The record is ``cells/dor8_1/loop.csv``, and ``dor8_1`` keeps its first sizing.
 
-The drawing stages were tried once on the hand sizing alone, with both delay rows relaxed to 500 ps (``tests/cases/loop_relaxed.limits.toml`` and ``tests/cases/loop_one_point.toml``). The point was drawn, extracted and simulated, met every row and failed the probe, and the loop ended with no passing point after 650 s, most of it the probe. That run is not part of CI.
+The drawing stages were tried once on the first sizing alone, with both delay rows relaxed to 500 ps (``tests/cases/loop_relaxed.limits.toml`` and ``tests/cases/loop_one_point.toml``). The point was drawn, extracted and simulated, met every row and failed the probe, and the loop ended with no passing point after 650 s, most of it the probe. That run is not part of CI.

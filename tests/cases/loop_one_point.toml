@@ -1,4 +1,4 @@
-# The hand sizing of dor8_1 alone, for a trial of the loop's drawing stages.
+# The first sizing of dor8_1 alone, for a trial of the loop's drawing stages.
 
 [loop]
 class_passes = 3

@@ -1,6 +1,6 @@
 # dor8_1 noise margin at three corners
 
-The deck `dor8_1_margin_corners.sp` was run once per corner with ngspice 45 on 2026-12-19, on the schematic of `dor8_1` without layout parasitics and with the hand sizing of `cells/dor8_1/sizing.toml`.
+The deck `dor8_1_margin_corners.sp` was run once per corner with ngspice 45 on 2026-12-19, on the schematic of `dor8_1` without layout parasitics and with the first sizing of `cells/dor8_1/sizing.toml`.
 A0 discharges the dynamic node and the foot in the first evaluation, and all eight inputs then sit at 0.15 V through the second evaluation and the measured third one (5 ns to 6 ns).
 The threshold is the point where the output of the inverter alone equals its input in a DC sweep, and Z counts as low while it stays below 10% of VDD (it stayed below 0.5 mV at every corner).
 
