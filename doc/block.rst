@@ -62,43 +62,52 @@ Report
 
 ``make block-report`` (``block/report.py``) reads both routed blocks. The die and core come from the DEF, the cell area from the LEF sizes of the instances in the routed netlist, and the transistor count from each master's schematic (Fendo cells) or the kit's CDL, with parallel fingers counted once. The encoder alone is the eight ``dor8_1``, the eight latches and the nine ``dpe8_1``, without the clock generator, the clock buffers, the valid flag, the index and the spare lane. The kit block is flattened by Yosys, so its encoder cannot be separated. The paper's figures are printed beside the encoder's for reference and are never pass marks.
 
+The table holds the figures that ``block/report.py`` printed for the DEF and routed netlists of the runs of 2026-12-20 (the kit block, and the Fendo block with the committed abstract), in the words that the report prints for a figure that it lacks (``not yet``) and for the kit block's encoder (``not separable``). The kit block's columns were printed again with the same figures by ``make block-kit`` and ``python block/report.py --only kit`` on 2026-12-21. The Fendo block was not routed again.
+
 .. list-table:: ``block/report.py`` on the blocks of the runs above (2026-12-20)
    :header-rows: 1
 
-   * - Figure
+   * - figure
      - Fendo block
      - Fendo encoder
      - kit block
+     - kit encoder
      - paper's encoder
    * - die area (um2)
      - 11260.17
      -
      - 11102.31
      -
+     -
    * - core area (um2)
      - 4009.82
      -
      - 3917.29
      -
+     -
    * - cell area (um2)
      - 2126.48
      - 1738.20
      - 2032.13
+     - not separable
      - 1600
    * - instances
      - 59
      - 25
      - 195
+     - not separable
      -
    * - transistors
      - 1107
      - 887
      - 1260
+     - not separable
      - 599
    * - delay (ns)
-     - none yet
-     - none yet
-     - none yet
+     - not yet
+     - not yet
+     - not yet
+     - not separable
      - 0.87
 
 The Fendo encoder's count includes the eight ``sg13g2_dlhq_1`` that stand in for ``c2lat_n_1`` (18 transistors each, against the paper's N-C²MOS latch). The tests hold the report's areas to a small DEF whose die, rows and cells they work out from their own numbers, and the transistor counts of ``dor8_1`` and ``dpe8_1`` to the devices in Magic's extraction of the drawn cells. No OpenSTA delay is reported yet, because the block has no SDC for PH1, PH2 and the input windows, and ``dpe8_1`` has no Liberty.
