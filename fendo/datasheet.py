@@ -2,7 +2,7 @@ import argparse
 import csv
 import datetime
 import json
-import subprocess
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -18,6 +18,8 @@ SITE_WIDTH = 0.48
 LIBRARIES = {"tt": "lib/fendo_typ_1p20V_25C.lib", "ss": "lib/fendo_slow_1p08V_125C.lib"}
 ROWS = {"clk_z": "dor8_1_clk_z", "in_z": "dor8_1_in_z", "margin": "dor8_1_margin", "clk_power": "dor8_1_clk_power"}
 EQUIVALENTS = ("nor4_nand2", "or4_or2")
+COMMIT = re.compile(r"[0-9a-f]{7,40}")
+UNDERLINE = re.compile(r"([-=~^\"'`#*+.:_])\1+")
 
 
 class DatasheetError(Exception):
@@ -46,10 +48,11 @@ def spec_values(path, cell):
         values[(name, where)] = value
     found = {}
     for key, name in ROWS.items():
+        row = name.replace("dor8_1", cell)
         for corner in bench.CORNERS:
-            if (name.replace("dor8_1", cell), corner) not in values:
-                raise DatasheetError(f"{path} has no {name} at {corner}")
-            found[(key, corner)] = values[(name.replace("dor8_1", cell), corner)]
+            if (row, corner) not in values:
+                raise DatasheetError(f"{path} has no {row} at {corner}")
+            found[(key, corner)] = values[(row, corner)]
     return found
 
 
@@ -86,16 +89,52 @@ def library_figures(path, cell):
     return capacitance, leakage
 
 
-def run_label(date=None):
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    if commit.returncode != 0:
-        raise DatasheetError("git cannot name the commit")
-    return (f"runs of signoff run, make equivalent and make kpex on {date or datetime.date.today().isoformat()}, "
-            f"commit {commit.stdout.strip()}")
+def run_label(path):
+    """The date and commit of the sign-off run whose report this is."""
+    report = read_json(path)
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{path} is not a sign-off report")
+    date, commit = report.get("date"), report.get("commit")
+    if date is None:
+        raise DatasheetError(f"{path} carries no date of its run")
+    if commit is None:
+        raise DatasheetError(f"{path} carries no commit of its run")
+    try:
+        datetime.date.fromisoformat(date)
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{path}: {date!r} is not a date") from None
+    if not isinstance(commit, str) or not COMMIT.fullmatch(commit):
+        raise DatasheetError(f"{path}: {commit!r} is not a commit")
+    return f"signoff run of {date} at commit {commit}"
+
+
+def cell_text(path):
+    """The cell's own text: what comes before its first section, and its sections."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    first = None
+    for index in range(1, len(lines)):
+        title = lines[index - 1]
+        if UNDERLINE.fullmatch(lines[index]) and title.strip() and title == title.lstrip() \
+                and len(lines[index]) >= len(title.rstrip()):
+            if lines[index][0] == "=":
+                raise DatasheetError(f"{path}:{index + 1}: a section underlined with '=' would stand beside "
+                                     "the sheet's title")
+            if first is None:
+                first = index - 1
+    if first is None:
+        first = len(lines)
+    opening = "\n".join(lines[:first]).strip()
+    if not opening:
+        raise DatasheetError(f"{path} has no text before its first section")
+    return {"opening": opening, "sections": "\n".join(lines[first:]).strip()}
 
 
 def build(cell, values, equivalents, kpex, libraries, label):
     size = render.read_sizing(ROOT / "cells" / cell / "sizing.toml")
+    prose = cell_text(ROOT / "cells" / cell / "datasheet.rst")
     conditions = bench.conditions(cell)
     designs = equivalents.get("designs", {})
     for name in (cell,) + EQUIVALENTS:
@@ -106,24 +145,25 @@ def build(cell, values, equivalents, kpex, libraries, label):
         trim_blocks=True, lstrip_blocks=True)
     return environment.get_template("datasheet.rst.j2").render(
         cell=cell, size=size, conditions=conditions, values=values, designs=designs,
-        sites=sites(ROOT / "cells" / cell / f"{cell}.lef"), kpex=kpex, libraries=libraries, run=label)
+        sites=sites(ROOT / "cells" / cell / f"{cell}.lef"), kpex=kpex, libraries=libraries, run=label, prose=prose)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fendo.datasheet")
     parser.add_argument("cell")
+    parser.add_argument("--report", default="build/signoff/fendo/report.json")
     parser.add_argument("--values", default="build/signoff/fendo/spec/values.csv")
     parser.add_argument("--equivalent", default="build/equivalent/figures.json")
     parser.add_argument("--kpex", default="build/kpex/{cell}/report.json")
-    parser.add_argument("--date", help="date of the run that made the figures (default: today)")
     parser.add_argument("--out", default="doc/datasheets/{cell}.rst")
     args = parser.parse_args(argv)
     try:
+        label = run_label(ROOT / args.report)
         values = spec_values(ROOT / args.values, args.cell)
         equivalents = read_json(ROOT / args.equivalent)
         kpex = read_json(ROOT / args.kpex.format(cell=args.cell))
         libraries = {corner: library_figures(ROOT / path, args.cell) for corner, path in LIBRARIES.items()}
-        text = build(args.cell, values, equivalents, kpex, libraries, run_label(args.date))
+        text = build(args.cell, values, equivalents, kpex, libraries, label)
     except (DatasheetError, bench.BenchError, render.RenderError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,11 @@
+import json
+from pathlib import Path
+
 import pytest
 
 from fendo import datasheet
 
+CASES = Path(__file__).resolve().parent / "cases"
 HEADER = "row,where,value,unit,netlist\n"
 ROWS = [
     ("dor8_1_clk_z", "tt", 269.6, "ps"), ("dor8_1_clk_z", "ss", 417.3, "ps"),
@@ -31,6 +35,11 @@ def test_a_missing_corner_or_row_fails(tmp_path):
             datasheet.spec_values(write_values(tmp_path / "values.csv", rows), "dor8_1")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.spec_values(tmp_path / "missing.csv", "dor8_1")
+
+
+def test_a_cell_without_rows_is_named_by_its_own_row(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="has no dpe8_1_clk_z at tt"):
+        datasheet.spec_values(write_values(tmp_path / "values.csv", ROWS), "dpe8_1")
 
 
 def test_a_garbled_value_fails(tmp_path):
@@ -74,3 +83,121 @@ def test_library_figures_need_three_leakage_states(tmp_path):
         datasheet.library_figures(path, "dor8_1")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.library_figures(path, "dor4_1")
+
+
+def report_with(tmp_path, **changes):
+    report = json.loads((CASES / "datasheet_report.json").read_text())
+    for key, value in changes.items():
+        if value is None:
+            del report[key]
+        else:
+            report[key] = value
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    return path
+
+
+def test_run_label_takes_the_date_and_commit_of_the_report():
+    label = datasheet.run_label(CASES / "datasheet_report.json")
+    assert label == "signoff run of 2026-12-21 at commit 46c9242"
+
+
+def test_signoff_report_without_a_date_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no date"):
+        datasheet.run_label(CASES / "datasheet_report_no_date.json")
+
+
+def test_report_without_a_commit_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no commit"):
+        datasheet.run_label(report_with(tmp_path, commit=None))
+
+
+def test_garbled_date_or_commit_fails(tmp_path):
+    for changes in ({"date": "2026-12-32"}, {"date": "21.12.2026"}, {"date": 20261221},
+                    {"commit": "46c9242-dirty"}, {"commit": "46c92"}, {"commit": 46}):
+        with pytest.raises(datasheet.DatasheetError, match="is not a"):
+            datasheet.run_label(report_with(tmp_path, **changes))
+
+
+def test_missing_or_unreadable_report_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.run_label(tmp_path / "report.json")
+    (tmp_path / "report.json").write_text('{"date": "2026-12-21", "commit": ')
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.run_label(tmp_path / "report.json")
+    (tmp_path / "report.json").write_text('["2026-12-21", "46c9242"]')
+    with pytest.raises(datasheet.DatasheetError, match="not a sign-off report"):
+        datasheet.run_label(tmp_path / "report.json")
+
+
+def test_main_fails_on_a_report_without_a_date(tmp_path, capsys):
+    out = tmp_path / "sheet.rst"
+    code = datasheet.main(["dor8_1", "--report", str(CASES / "datasheet_report_no_date.json"), "--out", str(out)])
+    assert code == 1
+    assert "no date" in capsys.readouterr().err
+    assert not out.exists()
+
+
+CELL_TEXT = """The cell does one thing.
+
+It does it twice.
+
+Timing
+------
+
+Slow at ss.
+
+Detail
+~~~~~~
+
+More.
+"""
+
+
+def test_cell_text_splits_opening_from_sections(tmp_path):
+    path = tmp_path / "datasheet.rst"
+    path.write_text(CELL_TEXT)
+    text = datasheet.cell_text(path)
+    assert text["opening"] == "The cell does one thing.\n\nIt does it twice."
+    assert text["sections"].startswith("Timing\n------\n\nSlow at ss.")
+    assert text["sections"].endswith("More.")
+    path.write_text("The cell does one thing.\n")
+    assert datasheet.cell_text(path) == {"opening": "The cell does one thing.", "sections": ""}
+
+
+def test_cell_text_needs_an_opening_and_no_second_title(tmp_path):
+    path = tmp_path / "datasheet.rst"
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.cell_text(path)
+    path.write_text("Timing\n------\n\nSlow at ss.\n")
+    with pytest.raises(datasheet.DatasheetError, match="no text before"):
+        datasheet.cell_text(path)
+    path.write_text("The cell does one thing.\n\nTiming\n======\n\nSlow at ss.\n")
+    with pytest.raises(datasheet.DatasheetError, match="'='"):
+        datasheet.cell_text(path)
+
+
+def test_a_short_rule_under_a_line_is_no_section(tmp_path):
+    path = tmp_path / "datasheet.rst"
+    path.write_text("The cell does one thing\n--\n\nand no more.\n")
+    assert datasheet.cell_text(path)["sections"] == ""
+
+
+def test_sheet_holds_the_cell_text_and_the_run_of_its_figures():
+    values = {(key, corner): 100.0 + index for index, (key, corner) in
+              enumerate((key, corner) for key in datasheet.ROWS for corner in ("tt", "ss"))}
+    corner_figures = {"rise_ps": 120.0, "fall_ps": 90.0, "switching_uw": 3.0}
+    designs = {name: {"sites": 16, "tt": corner_figures, "ss": corner_figures}
+               for name in ("dor8_1",) + datasheet.EQUIVALENTS}
+    nets = {"kpex_fF": 2.0, "magic_fF": 2.2, "ratio": 0.91}
+    kpex = {"kpex_version": "0.0", "engine": "2.5D", "nets": {"dyn": nets, "Z": nets}}
+    libraries = {corner: ({"A0": 1.4, "CLK": 2.2}, {"!CLK": 1.0, "CLK&A0": 2.0, "CLK&!A0": 3.0})
+                 for corner in ("tt", "ss")}
+    label = datasheet.run_label(CASES / "datasheet_report.json")
+    sheet = datasheet.build("dor8_1", values, {"designs": designs}, kpex, libraries, label)
+    prose = datasheet.cell_text(datasheet.ROOT / "cells" / "dor8_1" / "datasheet.rst")
+
+    assert "signoff run of 2026-12-21 at commit 46c9242" in sheet
+    assert prose["opening"] in sheet
+    assert sheet.rstrip().endswith(prose["sections"])
+    assert sheet.count("footed domino OR") == 1
