@@ -1,6 +1,7 @@
 import argparse
 import csv
 import datetime
+import hashlib
 import json
 import re
 import sys
@@ -10,7 +11,7 @@ from pathlib import Path
 import jinja2
 from liberty.parser import parse_liberty
 
-from fendo import bench, render
+from fendo import bench, render, runstamp
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -18,7 +19,7 @@ SITE_WIDTH = 0.48
 LIBRARIES = {"tt": "lib/fendo_typ_1p20V_25C.lib", "ss": "lib/fendo_slow_1p08V_125C.lib"}
 ROWS = {"clk_z": "dor8_1_clk_z", "in_z": "dor8_1_in_z", "margin": "dor8_1_margin", "clk_power": "dor8_1_clk_power"}
 EQUIVALENTS = ("nor4_nand2", "or4_or2")
-COMMIT = re.compile(r"[0-9a-f]{7,40}")
+COMMIT = re.compile(r"[0-9a-f]{40}")
 UNDERLINE = re.compile(r"([-=~^\"'`#*+.:_])\1+")
 
 
@@ -90,22 +91,31 @@ def library_figures(path, cell):
 
 
 def run_label(path):
-    """The date and commit of the sign-off run whose report this is."""
+    """The date and commit of the sign-off run whose report this is, from the stamp that make wrote
+    beside it when the run ended."""
+    path = Path(path)
     report = read_json(path)
-    if not isinstance(report, dict):
+    if not isinstance(report, dict) or "checks" not in report:
         raise DatasheetError(f"{path} is not a sign-off report")
-    date, commit = report.get("date"), report.get("commit")
+    stamp = read_json(path.with_name(runstamp.NAME))
+    if not isinstance(stamp, dict):
+        raise DatasheetError(f"{path.with_name(runstamp.NAME)} is not a run stamp")
+    date, commit = stamp.get("date"), stamp.get("commit")
     if date is None:
-        raise DatasheetError(f"{path} carries no date of its run")
+        raise DatasheetError(f"{path.with_name(runstamp.NAME)} carries no date of its run")
     if commit is None:
-        raise DatasheetError(f"{path} carries no commit of its run")
+        raise DatasheetError(f"{path.with_name(runstamp.NAME)} carries no commit of its run")
     try:
         datetime.date.fromisoformat(date)
     except (TypeError, ValueError):
-        raise DatasheetError(f"{path}: {date!r} is not a date") from None
+        raise DatasheetError(f"{path.with_name(runstamp.NAME)}: {date!r} is not a date") from None
     if not isinstance(commit, str) or not COMMIT.fullmatch(commit):
-        raise DatasheetError(f"{path}: {commit!r} is not a commit")
-    return f"signoff run of {date} at commit {commit}"
+        raise DatasheetError(f"{path.with_name(runstamp.NAME)}: {commit!r} is not a commit")
+    if stamp.get("report_sha256") != hashlib.sha256(path.read_bytes()).hexdigest():
+        raise DatasheetError(f"{path.with_name(runstamp.NAME)} belongs to another report than {path}")
+    if not isinstance(stamp.get("changed"), bool):
+        raise DatasheetError(f"{path.with_name(runstamp.NAME)} does not say whether the tree had changes")
+    return f"signoff run of {date} at commit {commit[:7]}" + (" with uncommitted changes" if stamp["changed"] else "")
 
 
 def cell_text(path):

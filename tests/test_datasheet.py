@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from fendo import datasheet
+from fendo import datasheet, runstamp
 
 CASES = Path(__file__).resolve().parent / "cases"
 HEADER = "row,where,value,unit,netlist\n"
@@ -86,43 +86,58 @@ def test_library_figures_need_three_leakage_states(tmp_path):
 
 
 def report_with(tmp_path, **changes):
-    report = json.loads((CASES / "datasheet_report.json").read_text())
+    """The recorded report in a folder of its own, beside its recorded stamp with changes."""
+    report = tmp_path / "report.json"
+    report.write_bytes((CASES / "datasheet_report.json").read_bytes())
+    stamp = json.loads((CASES / "datasheet_run.json").read_text())
     for key, value in changes.items():
         if value is None:
-            del report[key]
+            del stamp[key]
         else:
-            report[key] = value
-    path = tmp_path / "report.json"
-    path.write_text(json.dumps(report))
-    return path
+            stamp[key] = value
+    (tmp_path / runstamp.NAME).write_text(json.dumps(stamp))
+    return report
 
 
-def test_run_label_takes_the_date_and_commit_of_the_report():
-    label = datasheet.run_label(CASES / "datasheet_report.json")
+def test_run_label_takes_the_date_and_commit_of_the_run(tmp_path):
+    label = datasheet.run_label(report_with(tmp_path))
     assert label == "signoff run of 2026-12-21 at commit 46c9242"
+    label = datasheet.run_label(report_with(tmp_path, changed=True))
+    assert label == "signoff run of 2026-12-21 at commit 46c9242 with uncommitted changes"
 
 
-def test_signoff_report_without_a_date_fails():
+def test_report_without_a_stamp_fails():
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.run_label(CASES / "datasheet_report.json")
+
+
+def test_stamp_without_a_date_or_commit_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no date"):
-        datasheet.run_label(CASES / "datasheet_report_no_date.json")
-
-
-def test_report_without_a_commit_fails(tmp_path):
+        datasheet.run_label(report_with(tmp_path, date=None))
     with pytest.raises(datasheet.DatasheetError, match="no commit"):
         datasheet.run_label(report_with(tmp_path, commit=None))
+    with pytest.raises(datasheet.DatasheetError, match="whether the tree"):
+        datasheet.run_label(report_with(tmp_path, changed=None))
 
 
 def test_garbled_date_or_commit_fails(tmp_path):
     for changes in ({"date": "2026-12-32"}, {"date": "21.12.2026"}, {"date": 20261221},
-                    {"commit": "46c9242-dirty"}, {"commit": "46c92"}, {"commit": 46}):
+                    {"commit": "46c9242"}, {"commit": "46c9242-dirty"}, {"commit": 46}):
         with pytest.raises(datasheet.DatasheetError, match="is not a"):
             datasheet.run_label(report_with(tmp_path, **changes))
+
+
+def test_stamp_of_another_report_fails(tmp_path):
+    report = report_with(tmp_path)
+    report.write_text(report.read_text().replace('"OPEN"', '"PASS"'))
+    with pytest.raises(datasheet.DatasheetError, match="another report"):
+        datasheet.run_label(report)
 
 
 def test_missing_or_unreadable_report_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="cannot read"):
         datasheet.run_label(tmp_path / "report.json")
-    (tmp_path / "report.json").write_text('{"date": "2026-12-21", "commit": ')
+    (tmp_path / "report.json").write_text('{"verdict": "OPEN", "checks": ')
     with pytest.raises(datasheet.DatasheetError, match="cannot read"):
         datasheet.run_label(tmp_path / "report.json")
     (tmp_path / "report.json").write_text('["2026-12-21", "46c9242"]')
@@ -130,9 +145,24 @@ def test_missing_or_unreadable_report_fails(tmp_path):
         datasheet.run_label(tmp_path / "report.json")
 
 
-def test_main_fails_on_a_report_without_a_date(tmp_path, capsys):
+def test_stamp_is_written_for_the_report_and_the_checkout(tmp_path):
+    report = report_with(tmp_path)
+    assert runstamp.main([str(report)]) == 0
+    stamp = json.loads((tmp_path / runstamp.NAME).read_text())
+    assert len(stamp["commit"]) == 40 and isinstance(stamp["changed"], bool)
+    assert datasheet.run_label(report).startswith(f"signoff run of {stamp['date']} at commit {stamp['commit'][:7]}")
+
+
+def test_stamp_of_a_missing_report_or_outside_a_checkout_fails(tmp_path):
+    assert runstamp.main([str(tmp_path / "report.json")]) == 1
+    report = report_with(tmp_path)
+    with pytest.raises(runstamp.StampError, match="git"):
+        runstamp.stamp(report, root=tmp_path)
+
+
+def test_main_fails_on_a_run_without_a_date(tmp_path, capsys):
     out = tmp_path / "sheet.rst"
-    code = datasheet.main(["dor8_1", "--report", str(CASES / "datasheet_report_no_date.json"), "--out", str(out)])
+    code = datasheet.main(["dor8_1", "--report", str(report_with(tmp_path, date=None)), "--out", str(out)])
     assert code == 1
     assert "no date" in capsys.readouterr().err
     assert not out.exists()
@@ -193,7 +223,7 @@ def test_sheet_holds_the_cell_text_and_the_run_of_its_figures():
     kpex = {"kpex_version": "0.0", "engine": "2.5D", "nets": {"dyn": nets, "Z": nets}}
     libraries = {corner: ({"A0": 1.4, "CLK": 2.2}, {"!CLK": 1.0, "CLK&A0": 2.0, "CLK&!A0": 3.0})
                  for corner in ("tt", "ss")}
-    label = datasheet.run_label(CASES / "datasheet_report.json")
+    label = "signoff run of 2026-12-21 at commit 46c9242"
     sheet = datasheet.build("dor8_1", values, {"designs": designs}, kpex, libraries, label)
     prose = datasheet.cell_text(datasheet.ROOT / "cells" / "dor8_1" / "datasheet.rst")
 
