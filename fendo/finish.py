@@ -136,7 +136,7 @@ def stretched(polygon, min_area, grid):
             yield (db.Region(polygon) + db.Region(patch)).merged()
 
 
-def finish(raw_gds, cell, out_gds, ports, outputs, pin_map=None):
+def finish(raw_gds, cell, out_gds, ports, outputs):
     row = kit.row()
     rules = kit.rules()
     grid = nm(rules["grid"])
@@ -174,7 +174,7 @@ def finish(raw_gds, cell, out_gds, ports, outputs, pin_map=None):
     metal1 = grow_to_area(metal1, round(rules["M1_d"] * 1e6), nm(rules["M1_b"]), grid, rail_metal)
 
     # input pads stretched along free Metal1, so a router meets them at more track phases
-    spots = pin_spots(layout, top, shift, ports, pin_map)
+    spots = pin_spots(layout, top, shift, ports)
     metal_rules = MetalRules(rules, height)
     pieces = [db.Region(polygon) for polygon in metal1.each_merged()]
     for name in ports:
@@ -235,11 +235,9 @@ def finish(raw_gds, cell, out_gds, ports, outputs, pin_map=None):
     return width
 
 
-def pin_spots(layout, top, shift, ports, pin_map):
-    pin_map = pin_map or {}
+def pin_spots(layout, top, shift, ports):
     found = {}
-    for text, position in labels(layout, top, METAL1_TEXT):
-        name = pin_map.get(text, text)
+    for name, position in labels(layout, top, METAL1_TEXT):
         if name in found or name not in ports:
             continue
         found[name] = shift * position
