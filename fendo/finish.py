@@ -238,9 +238,13 @@ def finish(raw_gds, cell, out_gds, ports, outputs):
 def pin_spots(layout, top, shift, ports):
     found = {}
     for name, position in labels(layout, top, METAL1_TEXT):
-        if name in found or name not in ports:
-            continue
-        found[name] = shift * position
+        if name not in ports:
+            raise FinishError(f"pin label {name} names no port")
+        if name in found:
+            raise FinishError(f"two pin labels of {name}")
+        # A text's place is a vector, which a transformation turns but does not move, so it is
+        # taken as a point before the shift.
+        found[name] = shift * db.Point(position.x, position.y)
     missing = [port for port in ports if port not in found and port not in POWER]
     if missing:
         raise FinishError(f"raw layout has no pin label for {' '.join(missing)}")

@@ -46,7 +46,9 @@ def pin_labels(layout, cell, ports):
             raise LefError(f"label {name} is not a port")
         if not any(p.inside(text.trans.disp) for p in pins.each()):
             raise LefError(f"label {name} is not on a Metal1 pin shape")
-        spots.setdefault(name, text.trans.disp)
+        if name in spots:
+            raise LefError(f"two labels of {name}")
+        spots[name] = text.trans.disp
     missing = [port for port in ports if port not in spots]
     if missing:
         raise LefError(f"no pin for {' '.join(missing)}")

@@ -1,10 +1,10 @@
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, built
+from conftest import ROOT
 from fendo import finish
 from fendo.tech import kit
-from fendo.tech.layers import ACTIV, METAL1, METAL1_PIN, METAL1_TEXT, NWELL, PR_BOUNDARY, PSD
+from fendo.tech.layers import ACTIV, CONT, METAL1, METAL1_PIN, METAL1_TEXT, NWELL, PR_BOUNDARY, PSD
 
 MIN_AREA = 90000
 SPACE = 180
@@ -72,27 +72,62 @@ def test_raw_layout_without_a_label_fails(tmp_path):
         finish.finish(raw, "dor8_1", tmp_path / "out.gds", ["A0", "VDD", "VSS"], [])
 
 
-def layer_box(layout, cell, spec):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*spec))).bbox()
+PORTS = ["A", "Z", "VDD", "VSS"]
 
 
-def test_finished_dor8_1_meets_the_kit_row():
-    row = kit.row()
+def raw_cell(path, extra_labels=()):
+    """A raw layout 1 um wide, which finish widens to three sites and shifts by 220 nm: input pad A
+    labelled 10 nm from its left edge, output Z, and the rails."""
     layout = db.Layout()
-    layout.read(str(built("gds/dor8_1.gds")))
-    cell = layout.cell("dor8_1")
-    outline = layer_box(layout, cell, PR_BOUNDARY)
-    width = outline.width()
-    assert outline.left == 0 and outline.bottom == 0 and outline.height() == 3780
-    assert width % 480 == 0
-    assert layer_box(layout, cell, NWELL) == db.Box(-240, 1750, width + 240, 4170)
-    psd = db.Region(cell.begin_shapes_rec(layout.layer(*PSD)))
-    assert sorted(p.bbox().bottom for p in psd.each()) == [-180, 1760]
-    activ = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV)))
-    assert activ.interacting(db.Region(db.Box(0, -150, width, 150))).bbox().bottom == row.vss_tie[0]
-    labels = {s.text.string for s in cell.shapes(layout.layer(*METAL1_TEXT)).each() if s.is_text()}
-    assert labels == {f"A{i}" for i in range(8)} | {"CLK", "Z", "VDD", "VSS"}
-    assert not db.Region(cell.begin_shapes_rec(layout.layer(*METAL1_PIN))).is_empty()
+    layout.dbu = 0.001
+    cell = layout.create_cell("tiny")
+    for box in (db.Box(0, -220, 1000, 220), db.Box(0, 3560, 1000, 4000), db.Box(100, 1000, 400, 1300),
+                db.Box(760, 600, 920, 3000)):
+        cell.shapes(layout.layer(*METAL1)).insert(box)
+    cell.shapes(layout.layer(*PR_BOUNDARY)).insert(db.Box(0, 0, 1000, 3780))
+    labels = [("A", 110, 1150), ("Z", 840, 1800), ("VSS", 500, 0), ("VDD", 500, 3780), *extra_labels]
+    for name, x, y in labels:
+        cell.shapes(layout.layer(*METAL1_TEXT)).insert(db.Text(name, db.Trans(x, y)))
+    layout.write(str(path))
+    return path
+
+
+def boxes(layout, cell, spec):
+    return [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged().each()]
+
+
+def test_small_cell_is_finished_on_the_kit_row(tmp_path):
+    row = kit.row()
+    assert finish.finish(raw_cell(tmp_path / "raw.gds"), "tiny", tmp_path / "out.gds", PORTS, ["Z"]) == 1440
+    layout = db.Layout()
+    layout.read(str(tmp_path / "out.gds"))
+    cell = layout.cell("tiny")
+
+    assert boxes(layout, cell, PR_BOUNDARY) == [db.Box(0, 0, 1440, 3780)]
+    assert boxes(layout, cell, NWELL) == [db.Box(-240, 1750, 1680, 4170)]
+    assert sorted(box.bottom for box in boxes(layout, cell, PSD)) == [-180, 1760]
+    assert boxes(layout, cell, ACTIV) == [db.Box(0, row.vss_tie[0], 1440, row.vss_tie[1]),
+                                          db.Box(0, row.vdd_tie[0], 1440, row.vdd_tie[1])]
+    assert sorted(box.center().x for box in boxes(layout, cell, CONT)) == [240, 240, 720, 720, 1200, 1200]
+
+    # A stretched to the rail spacing and to the widest pin, Z left as drawn
+    pins = boxes(layout, cell, METAL1_PIN)
+    assert db.Box(240, 400, 700, 3380) in pins and db.Box(980, 600, 1140, 3000) in pins
+    texts = {shape.text.string: shape.text.trans.disp for shape in cell.shapes(layout.layer(*METAL1_TEXT)).each()}
+    assert texts == {"A": db.Vector(330, 1150), "Z": db.Vector(1060, 1800), "VSS": db.Vector(720, 0),
+                     "VDD": db.Vector(720, 3780)}
+
+
+def test_second_label_of_a_port_fails(tmp_path):
+    raw = raw_cell(tmp_path / "raw.gds", [("A", 300, 1200)])
+    with pytest.raises(finish.FinishError, match="two pin labels of A"):
+        finish.finish(raw, "tiny", tmp_path / "out.gds", PORTS, ["Z"])
+
+
+def test_label_naming_no_port_fails(tmp_path):
+    raw = raw_cell(tmp_path / "raw.gds", [("B", 300, 1200)])
+    with pytest.raises(finish.FinishError, match="pin label B names no port"):
+        finish.finish(raw, "tiny", tmp_path / "out.gds", PORTS, ["Z"])
 
 
 def test_ports_of_reads_the_schematic():

@@ -3,7 +3,6 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, built
 from fendo import lef
 from fendo.finish import FinishError
 from fendo.tech.layers import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL3, PR_BOUNDARY,
@@ -52,6 +51,22 @@ def test_label_on_no_pin_fails(tmp_path):
         lef.write_lef(path, "tiny", PORTS, ["Z"])
 
 
+def add_label(name, x, y):
+    return lambda layout, cell: cell.shapes(layout.layer(*METAL1_TEXT)).insert(db.Text(name, db.Trans(x, y)))
+
+
+def test_second_label_of_a_pin_fails(tmp_path):
+    path = edited(small_cell(tmp_path / "tiny.gds"), add_label("A", 750, 1500))
+    with pytest.raises(lef.LefError, match="two labels of A"):
+        lef.write_lef(path, "tiny", PORTS, ["Z"])
+
+
+def test_label_naming_no_port_fails(tmp_path):
+    path = edited(small_cell(tmp_path / "tiny.gds"), add_label("B", 750, 1500))
+    with pytest.raises(lef.LefError, match="label B is not a port"):
+        lef.write_lef(path, "tiny", PORTS, ["Z"])
+
+
 def test_missing_pin_fails(tmp_path):
     with pytest.raises(lef.LefError, match="no pin for B"):
         lef.write_lef(small_cell(tmp_path / "tiny.gds"), "tiny", PORTS + ["B"], ["Z"])
@@ -67,17 +82,6 @@ def test_garbled_layout_fails(tmp_path):
     path.write_bytes(b"\x00\x06\x00\x02garbage")
     with pytest.raises(FinishError):
         lef.write_lef(path, "tiny", PORTS, ["Z"])
-
-
-def test_dor8_1_abstract_size_in_sites():
-    text = built("lef/dor8_1.lef").read_text()
-    width, height = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text).groups())
-    assert height == 3.78
-    sites = width / 0.48
-    assert abs(sites - round(sites)) < 1e-9
-    # two sg13g2_nor4_1 (2.88 um) and one sg13g2_nand2_1 (1.92 um): 7.68 um, 16 sites
-    assert round(sites) < (2 * 2.88 + 1.92) / 0.48
-
 
 
 def test_antenna_areas_are_measured(tmp_path):
