@@ -38,8 +38,10 @@ $(WHOLE): %: venv
 	$(PYTHON) -m fendo.finish $@ $(BUILD)/raw/$@.gds $(BUILD)/gds/$@.gds --schematic $(BUILD)/schematic/$@.spice
 	$(PYTHON) -m fendo.lef $@ $(BUILD)/gds/$@.gds $(BUILD)/lef/$@.lef --schematic $(BUILD)/schematic/$@.spice
 
-# a sliced cell: each slice drawn from its committed placement and routing, then joined
+# a sliced cell: its slice placements written afresh for signoff to hold against the committed ones,
+# then each slice drawn from its committed placement and routing, and the slices joined
 $(SLICED): %: venv
+	$(PYTHON) tools/dpe_place.py $@ --out $(BUILD)/placement/$@
 	$(PYTHON) -m fendo.dpe $@ --schematic $(BUILD)/schematic/$@.spice --slices $(BUILD)/lclayout/$@
 	for part in $(SLICES); do \
 		$(PYTHON) -m fendo.draw $@_$$part $(BUILD)/lclayout/$@/$@_$$part.sp $(BUILD)/raw/$@ \
@@ -89,8 +91,8 @@ vectors: venv
 equivalent: extract
 	$(PYTHON) -m fendo.equivalent --out $(BUILD)/equivalent
 
-# copy freshly built schematics, abstracts, raw-layout digests, benches, Liberty and Verilog models
-# over the committed ones
+# copy freshly built schematics, abstracts, raw-layout digests, slice placements, benches, Liberty and
+# Verilog models over the committed ones
 views: cells benches lib vectors
 	for cell in $(CELLS); do \
 		cp $(BUILD)/schematic/$$cell.spice cells/$$cell/$$cell.spice; \
@@ -98,6 +100,7 @@ views: cells benches lib vectors
 		cp $(BUILD)/digest/$$cell.digest cells/$$cell/$$cell.digest; \
 		cp $(BUILD)/verilog/$$cell.v cells/$$cell/$$cell.v; \
 	done
+	for cell in $(SLICED); do cp $(BUILD)/placement/$$cell/*.placement.json cells/$$cell/slices/; done
 	for cell in $(CHARACTERISED); do cp $(BUILD)/benches/$${cell}_*.sp benches/; done
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/vectors/dpe_vectors.toml signoff/

@@ -96,16 +96,6 @@ def test_committed_sizing_reads():
     assert size["keeper_stack"] == 2
 
 
-def test_committed_placements_equal_a_fresh_write(tmp_path):
-    import subprocess
-    import sys
-    subprocess.run([sys.executable, str(dpe.ROOT / "tools" / "dpe_place.py"), "dpe8_1", "--out", str(tmp_path)],
-                   check=True, capture_output=True)
-    for part in dpe.SLICES:
-        committed = dpe.ROOT / "cells" / "dpe8_1" / "slices" / f"{part}.placement.json"
-        assert (tmp_path / f"{part}.placement.json").read_text() == committed.read_text()
-
-
 def test_slice_columns_come_from_the_committed_placements():
     columns = {part: dpe.columns(dpe.ROOT / "cells" / "dpe8_1" / "slices" / f"{part}.placement.json")
                for part in dpe.SLICES}

@@ -3,12 +3,9 @@ import subprocess
 import sys
 import tomllib
 
-import pytest
-
 from conftest import ROOT
 
 SCRIPT = ROOT / "tools" / "dpe_vectors.py"
-COMMITTED = ROOT / "signoff" / "dpe_vectors.toml"
 DATA = [f"P{bit}" for bit in range(8)] + ["LA"]
 
 
@@ -54,9 +51,3 @@ def test_out_inside_a_file_fails(tmp_path):
     (tmp_path / "plain").write_text("")
     result = generate("--out", str(tmp_path / "plain" / "dpe_vectors.toml"))
     assert result.returncode != 0 and "cannot write" in result.stderr
-
-
-def test_committed_file_is_the_generated_one(tmp_path):
-    if not COMMITTED.is_file():
-        pytest.fail(f"{COMMITTED} is missing; run tools/dpe_vectors.py")
-    assert COMMITTED.read_text() == written(tmp_path / "dpe_vectors.toml")

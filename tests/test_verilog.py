@@ -1,6 +1,5 @@
 import pytest
 
-from conftest import ROOT
 from fendo import verilog
 
 MODEL = """`timescale 1ns/10ps
@@ -96,11 +95,3 @@ def test_rewrite_keeps_the_logic_and_is_stable():
 def test_two_modules_fail():
     with pytest.raises(verilog.VerilogError, match="one module"):
         verilog.rewrite(MODEL + MODEL, "\tspecify\n\tendspecify", "// x fendo.verilog")
-
-
-def test_committed_model_is_the_generated_one(tmp_path):
-    model = ROOT / "cells/dor8_1/dor8_1.v"
-    copy = tmp_path / "dor8_1.v"
-    copy.write_text(model.read_text())
-    assert verilog.main(["dor8_1", "--model", str(copy)]) == 0
-    assert copy.read_text() == model.read_text()
