@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, planted
 
 BLOCK = ROOT / "block"
 SCRIPT = BLOCK / "gen_pe64.py"
@@ -121,31 +121,21 @@ def test_bench_passes(tmp_path, design):
     assert verdict(run) == f"PASS {VECTORS} vectors"
 
 
-@pytest.mark.parametrize("pattern, planted", [
-    (r"(dpe8_1 pe5 .*)\.P0\(D\[40\]\), \.P1\(D\[41\]\)", r"\1.P0(D[41]), .P1(D[40])"),
-    (r"(dpe8_1 pe6 .*)\.LA\(LA\[6\]\)", r"\1.LA(LA[5])"),
-], ids=["swapped_inputs", "moved_look_ahead"])
-def test_planted_wiring_error_fails_the_bench(tmp_path, pattern, planted):
-    text, count = re.subn(pattern, planted, NETLIST.read_text())
-    assert count == 1
-    (tmp_path / "planted.v").write_text(text)
-
-    run = simulate(fendo_sources(tmp_path / "planted.v"), tmp_path)
+@pytest.mark.parametrize("fault", ["pe64_swapped_inputs", "pe64_moved_look_ahead"])
+def test_planted_wiring_error_fails_the_bench(tmp_path, fault):
+    (netlist,) = planted(fault, tmp_path / "copy")
+    run = simulate(fendo_sources(netlist), tmp_path)
     assert run.returncode != 0
     assert verdict(run).startswith("FAIL")
 
 
-@pytest.mark.parametrize("drawn, message", [
-    ('("dor8_1", "dpe8_1", "nokit_1")', "nokit_1"),
-    ('("dor8_1" "dpe8_1")', "tuple of cell names"),
-    ('("dor8_1", "dpe8_1", "dor8_1")', "more than once"),
-], ids=["unknown_cell", "missing_comma", "repeated_cell"])
-def test_garbled_drawn_table_is_refused(tmp_path, drawn, message):
-    source = SCRIPT.read_text()
-    assert source.count('DRAWN = ("dor8_1", "dpe8_1")\n') == 1
-    script = tmp_path / "gen_pe64.py"
-    script.write_text(source.replace('DRAWN = ("dor8_1", "dpe8_1")\n', f"DRAWN = {drawn}\n"))
-
+@pytest.mark.parametrize("fault, message", [
+    ("pe64_drawn_unknown_cell", "nokit_1"),
+    ("pe64_drawn_missing_comma", "tuple of cell names"),
+    ("pe64_drawn_repeated_cell", "more than once"),
+])
+def test_garbled_drawn_table_is_refused(tmp_path, fault, message):
+    (script,) = planted(fault, tmp_path / "copy")
     result = generate(script, "--out", str(tmp_path / "pe64_fendo.v"))
     assert result.returncode != 0
     assert message in result.stderr
