@@ -1,10 +1,8 @@
 import argparse
-import pickle
-import time
 from collections import defaultdict
 
-import networkx as nx
-from ortools.sat.python import cp_model
+import route_model
+from route_model import physical
 
 parser = argparse.ArgumentParser()
 parser.add_argument("dump")
@@ -12,8 +10,7 @@ parser.add_argument("--margin", type=int, default=1200)
 parser.add_argument("--low-band", type=int, default=None, help="metal2 of non-input nets only at y <= this, or x <= --left")
 parser.add_argument("--left", type=int, default=600)
 parser.add_argument("--band-top", type=int, default=10**9, help="metal2 allowed again above this y")
-parser.add_argument("--time", type=float, default=300)
-parser.add_argument("--workers", type=int, default=4)
+parser.add_argument("--work", type=float, required=True, help="limit in CP-SAT's deterministic time, about seconds of one core")
 parser.add_argument("--out", default=None)
 parser.add_argument("--first", action="store_true")
 parser.add_argument("--clean-poly", action="store_true", help="no short poly jogs, horizontal poly on grid rows only")
@@ -39,26 +36,15 @@ parser.add_argument("--all-metal1", action="store_true", help="keep the window c
 parser.add_argument("--m2-sink", default="", help="input nets whose pin may be a Metal2 node of their own")
 args = parser.parse_args()
 
-data = pickle.load(open(args.dump, "rb"))
-graph = data["graph"]
-signals = data["signals"]
-reserved = data["reserved"]
-conflict = data["conflict"]
-
-physical = lambda n: n[0] not in ("virtual", "virtual_pin")
+graph, signals, reserved, conflict = route_model.load(args.dump)
 all_reserved = set().union(*reserved.values())
 inputs = {net for net in signals if net.startswith("A") or net == "CLK"}
 io_nets = {net for net, terms in signals.items() if any(t[0] == "virtual_pin" for t in terms)}
+metal2_inputs = set(args.metal2_nets.split(",")) | set(args.m2_sink.split(","))
 
-model = cp_model.CpModel()
-use = defaultdict(dict)
-edge_vars = {}
-flows = {}
-cost_terms = []
-use_hint = {}
-
-for net, terminals in signals.items():
-    real = [t for t in terminals if t[0] == "virtual"]
+routing = route_model.Routing(graph)
+for net in sorted(signals):
+    real = [t for t in signals[net] if t[0] == "virtual"]
     points = [m[1] for t in real for m in graph[t]]
     left = min(p[0] for p in points) - args.margin
     right = max(p[0] for p in points) + args.margin
@@ -76,7 +62,7 @@ for net, terminals in signals.items():
         if net in ("VDD", "VSS", "FOOT") and n[0] in ("poly", "poly_contact"):
             return False
         layer, (x, y) = n
-        if net in inputs and not args.input_metal2 and net not in args.metal2_nets.split(",") and net not in args.m2_sink.split(",") and layer in ("metal2", "via1"):
+        if net in inputs and not args.input_metal2 and net not in metal2_inputs and layer in ("metal2", "via1"):
             return False
         if not (left <= x <= right and bottom <= y <= top):
             return False
@@ -90,94 +76,37 @@ for net, terminals in signals.items():
         return True
 
     nodes = [n for n in graph if allowed(n)]
-    use_hint[net] = {n for n in nodes if n[0] == "poly_contact"}
-    sub = graph.subgraph(nodes)
-    sink = ("sink", net)
+    contacts = {n for n in nodes if n[0] == "poly_contact"}
+    edges = []
+    for a, b, data in graph.subgraph(nodes).edges(data=True):
+        if args.poly_vertical and a[0] == b[0] == "poly" and a[1][1] == b[1][1]:
+            continue
+        if (args.clean_poly and a[0] == b[0] and a[0] in ("poly", "metal1", "metal2") and physical(a) and physical(b)
+                and a[1][1] == b[1][1] and a[1][1] % 210):
+            continue
+        factor = args.poly_factor if a[0] == b[0] == "poly" else 1
+        edges.append((a, b, int(data["weight"]) * factor))
     terms = list(real)
-    edges = [(a, b, d["weight"]) for a, b, d in sub.edges(data=True)
-             if not (args.poly_vertical and a[0] == b[0] == "poly" and a[1][1] == b[1][1])
-             and not (args.clean_poly and a[0] == b[0] and a[0] in ("poly", "metal1", "metal2") and physical(a) and physical(b)
-                      and a[1][1] == b[1][1] and a[1][1] % 210)]
     if net in io_nets:
+        sink = ("sink", net)
         for n in nodes:
             if physical(n) and (n[0] == "metal1" or (n[0] == "metal2" and net in args.m2_sink.split(","))):
-                if args.pad_pins and net in inputs and ("poly_contact", n[1]) not in use_hint[net]:
+                if args.pad_pins and net in inputs and ("poly_contact", n[1]) not in contacts:
                     continue
                 edges.append((n, sink, 0))
         terms.append(sink)
         nodes.append(sink)
-    for n in nodes:
-        use[net][n] = model.NewBoolVar("")
-    for t in terms:
-        model.Add(use[net][t] == 1)
-    count = len(terms)
-    inflow = defaultdict(list)
-    outflow = defaultdict(list)
-    for a, b, w in edges:
-        e = model.NewBoolVar("")
-        flows[(net, a, b)] = []
-        edge_vars[(net, a, b)] = e
-        model.AddImplication(e, use[net][a])
-        model.AddImplication(e, use[net][b])
-        factor = args.poly_factor if a[0] == b[0] == "poly" else 1
-        cost_terms.append((e, int(w) * factor))
-        for u, v in ((a, b), (b, a)):
-            if u == sink:
-                continue
-            f = model.NewIntVar(0, count - 1, "")
-            flows[(net, a, b)].append(f)
-            model.Add(f <= (count - 1) * e)
-            outflow[u].append(f)
-            inflow[v].append(f)
-    root = terms[0]
-    for n in nodes:
-        balance = sum(inflow[n]) - sum(outflow[n])
-        if n == root:
-            model.Add(balance == -(count - 1))
-        elif n in terms:
-            model.Add(balance == 1)
-        else:
-            model.Add(balance == 0)
-    print(net, "nodes", len(nodes), "edges", len(edges), "terminals", count, flush=True)
+    routing.add_tree(net, nodes, terms, edges)
 
-# a used node needs an edge of its own net
-adjacent = defaultdict(list)
-for (net, a, b), e in edge_vars.items():
-    adjacent[(net, a)].append(e)
-    adjacent[(net, b)].append(e)
-for net in use:
-    for n, x in use[net].items():
-        model.AddBoolOr(adjacent[(net, n)] + [x.Not()])
-
-# spacing conflicts between nets
-nets_at = defaultdict(list)
-for net in use:
-    for n, x in use[net].items():
-        if physical(n):
-            nets_at[n].append((net, x))
-pairs = 0
-for n, users in nets_at.items():
-    model.AddAtMostOne([x for _, x in users])
-    for m in conflict.get(n, ()):
-        if m == n or m not in nets_at:
-            continue
-        for net, x in users:
-            others = [y for other, y in nets_at[m] if other != net]
-            if others:
-                model.AddAtMostOne([x] + others)
-                pairs += 1
-print("conflict constraints", pairs, flush=True)
-
+routing.connect()
+print("conflict constraints", routing.separate(conflict), flush=True)
 if args.pad_pins:
-    for (net, a, b), e in edge_vars.items():
-        if net in inputs and ("sink", net) in (a, b):
-            pin = b if a[0] == "sink" else a
-            if pin[0] == "metal1":
-                model.AddImplication(e, use[net][("poly_contact", pin[1])])
+    routing.pads_on_contacts(sorted(inputs))
+model = routing.model
+use = routing.use
 
 # clear window around every input pin
 pin_nets = [net for net in args.pin_nets.split(",") if net in io_nets]
-upper = [n for n in nets_at if n[0] in ("metal2", "via1")]
 # window per net as (dx, below, above)
 window = {net: (args.pin_dx, args.pin_dy, args.pin_dy) for net in inputs}
 for item in args.pin_window:
@@ -188,36 +117,22 @@ windows = 0
 clear = {}
 for net in pin_nets:
     clear[net] = model.NewBoolVar("") if args.soft else 1
-    sink = ("sink", net)
-    for (owner, a, b), e in edge_vars.items():
-        if owner != net or sink not in (a, b):
-            continue
-        pin = b if a == sink else a
+    for e, pin in routing.pins(net):
         px, py = pin[1]
-        dx, below, above = window[net]
-        for m in upper:
-            if abs(m[1][0] - px) > dx or not -below <= m[1][1] - py <= above:
-                continue
-            others = [y for other, y in nets_at[m] if other != net]
-            if others:
-                hard = args.hard_dx is not None and abs(m[1][0] - px) <= args.hard_dx and abs(m[1][1] - py) <= args.hard_dy
-                if args.soft and not hard:
-                    model.Add(e + sum(others) <= 1).OnlyEnforceIf(clear[net])
-                else:
-                    model.Add(e + sum(others) <= 1)
-                windows += 1
+        for m, others in routing.near(net, pin[1], *window[net]):
+            hard = args.hard_dx is not None and abs(m[1][0] - px) <= args.hard_dx and abs(m[1][1] - py) <= args.hard_dy
+            if args.soft and not hard:
+                model.Add(e + sum(others) <= 1).OnlyEnforceIf(clear[net])
+            else:
+                model.Add(e + sum(others) <= 1)
+            windows += 1
 if args.all_metal1:
     # every used Metal1 node of an input is a possible pad, so hold the window around each
     for net in pin_nets:
-        dx, below, above = window[net]
         for n, x in use[net].items():
             if not physical(n) or n[0] != "metal1":
                 continue
-            px, py = n[1]
-            for m in upper:
-                if abs(m[1][0] - px) > dx or not -below <= m[1][1] - py <= above:
-                    continue
-                others = [y for other, y in nets_at[m] if other != net]
+            for m, others in routing.near(net, n[1], *window[net]):
                 for y in others:
                     if args.soft:
                         model.AddBoolOr([x.Not(), y.Not()]).OnlyEnforceIf(clear[net])
@@ -238,45 +153,35 @@ elif args.count_band:
             if physical(n) and n[0] == "metal2" and args.low_band < n[1][1] < args.band_top and n[1][0] > args.left]
     model.Minimize(sum(band))
 else:
-    model.Minimize(sum(w * e for e, w in cost_terms))
+    model.Minimize(sum(w * e for e, w in routing.costs))
 if args.hint:
-    hinted = {(net, a, b) for net, edges in pickle.load(open(args.hint, "rb")).items() for a, b in edges}
-    for key, e in edge_vars.items():
+    hinted = {(net, a, b) for net, edges in route_model.load_solution(args.hint).items() for a, b in edges}
+    for key, e in routing.edges.items():
         model.AddHint(e, key in hinted)
-solver = cp_model.CpSolver()
-solver.parameters.max_time_in_seconds = args.time
-solver.parameters.num_workers = args.workers
-solver.parameters.stop_after_first_solution = args.first
-solver.parameters.random_seed = args.seed
-solver.parameters.log_search_progress = args.log
-print("seed", args.seed, "workers", args.workers, "time", args.time, "window", window, flush=True)
-start = time.time()
-status = solver.Solve(model)
-print("status", solver.StatusName(status), "time %.0f" % (time.time() - start), "objective", solver.ObjectiveValue() if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) else None)
-if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-    solution = defaultdict(list)
-    for (net, a, b), e in edge_vars.items():
-        if solver.Value(e) and any(solver.Value(f) for f in flows[(net, a, b)]):
-            solution[net].append((a, b))
-    for net, edges in solution.items():
-        layers = defaultdict(int)
-        for a, b in edges:
-            if physical(a) and physical(b) and a[0] == b[0]:
-                layers[a[0]] += 1
-        print(net, dict(layers))
-        for a, b in edges:
-            if physical(a) and physical(b) and a[0] == b[0] == "metal2":
-                print("    m2", a[1], b[1])
-    if args.soft:
-        print("clear pins", [net for net in pin_nets if solver.Value(clear[net])])
-    for net in pin_nets:
-        pins = [a if b[0] == "sink" else b for a, b in solution[net] if "sink" in (a[0], b[0])]
-        for pin in pins:
-            px, py = pin[1]
-            close = sorted((abs(n[1][0] - px), abs(n[1][1] - py), other, n) for other in solution if other != net
-                           for a, b in solution[other] for n in (a, b)
-                           if physical(n) and n[0] in ("metal2", "via1"))
-            nearest = min(close, key=lambda c: max(c[0] - args.pin_dx, c[1] - args.pin_dy)) if close else None
-            print("pin", net, pin[1], "nearest other metal2/via1", nearest)
-    if args.out:
-        pickle.dump(dict(solution), open(args.out, "wb"))
+
+print("window", window, flush=True)
+solver, solution = routing.solve(args.work, args.seed, args.first, args.log)
+if solution is None:
+    raise SystemExit(1)
+for net, edges in sorted(solution.items()):
+    layers = defaultdict(int)
+    for a, b in edges:
+        if physical(a) and physical(b) and a[0] == b[0]:
+            layers[a[0]] += 1
+    print(net, dict(layers))
+    for a, b in edges:
+        if physical(a) and physical(b) and a[0] == b[0] == "metal2":
+            print("    m2", a[1], b[1])
+if args.soft:
+    print("clear pins", [net for net in pin_nets if solver.Value(clear[net])])
+for net in pin_nets:
+    pins = [a if b[0] == "sink" else b for a, b in solution.get(net, []) if "sink" in (a[0], b[0])]
+    for pin in pins:
+        px, py = pin[1]
+        close = sorted((abs(n[1][0] - px), abs(n[1][1] - py), other, n) for other in solution if other != net
+                       for a, b in solution[other] for n in (a, b)
+                       if physical(n) and n[0] in ("metal2", "via1"))
+        nearest = min(close, key=lambda c: max(c[0] - args.pin_dx, c[1] - args.pin_dy)) if close else None
+        print("pin", net, pin[1], "nearest other metal2/via1", nearest)
+if args.out:
+    route_model.save(solution, args.out)

@@ -1,5 +1,5 @@
-# Replays a routing of tools/route_exact.py through lclayout and records it as cells/CELL/routing.json,
-# which every build then replays.
+# Replays a routing of tools/route_exact.py or tools/route_slice.py through lclayout and records it as
+# cells/CELL/routing.json, which every build then replays.
 #   SOLUTION=clk.pkl GRAPH=graph.pkl RECORD=cells/dor8_1/routing.json python tools/route_record.py --cell dor8_1 \
 #       --netlist DECK --tech fendo/tech/sg13g2.py --output-dir DIR --placement-file cells/dor8_1/placement.json
 import json
@@ -75,6 +75,6 @@ hv_router.HVGraphRouter.route = lclayout_run.recorder(route, calls)
 sys.argv = ["lclayout", *sys.argv[1:]]
 standalone.main()
 with open(os.environ["RECORD"], "w") as stream:
-    json.dump({"generated": "recorded by tools/route_record.py from a routing of tools/route_exact.py; do not edit",
+    json.dump({"generated": "recorded by tools/route_record.py from a routing of tools/route_exact.py or tools/route_slice.py; do not edit",
                "calls": calls}, stream, separators=(",", ":"))
     stream.write("\n")

@@ -1,7 +1,7 @@
 """Routes one dpe slice exactly on lclayout's routing graph with CP-SAT.
 
     python tools/route_slice.py GRAPH.pkl --out SOLUTION.pkl --pin CL=300,840 --pin CR=4500,840 \
-        --touch CLK=2310 --inputs P --window 300,420
+        --touch CLK=2310 --inputs P --window 300,420 --first --work 900
 
 GRAPH.pkl comes from tools/route_graph.py and SOLUTION.pkl goes to tools/route_record.py. The
 model is lclayout's own: the same nodes, reserved nodes and spacing conflicts, every net a tree
@@ -9,14 +9,14 @@ that joins its terminals, and an I/O net reaching one Metal1 node without passin
 top of that a net given with --pin has its pin exactly there, a touch net reaches a Metal2 node of
 its row (where fendo.join lands a Via2), the inputs' pins sit on their own poly contacts with no
 Metal2 or Via1 of another net in a window around them, poly and diffusion contacts keep clear of
-the tie strips, and two cuts of one net keep the cut spacing.
+the tie strips, and two cuts of one net keep the cut spacing. The shared part of the model is in
+tools/route_model.py.
 """
 import argparse
-import pickle
-import time
 from collections import defaultdict
 
-from ortools.sat.python import cp_model
+import route_model
+from route_model import physical
 
 parser = argparse.ArgumentParser()
 parser.add_argument("graph")
@@ -39,23 +39,12 @@ parser.add_argument("--pdiff-high", type=int, default=3150, help="highest pMOS d
 parser.add_argument("--ndiff-low", type=int, default=630, help="lowest nMOS diffusion contact")
 parser.add_argument("--grid-y", type=int, default=210, help="rows that Metal2 and Via1 keep to")
 parser.add_argument("--no-cut-spacing", action="store_true", help="let two cuts of one net come as close as lclayout does")
-parser.add_argument("--time", type=float, default=300)
-parser.add_argument("--workers", type=int, default=4)
+parser.add_argument("--work", type=float, required=True, help="limit in CP-SAT's deterministic time, about seconds of one core")
 parser.add_argument("--seed", type=int, default=0)
 parser.add_argument("--first", action="store_true", help="stop at the first routing found")
 args = parser.parse_args()
 
-data = pickle.load(open(args.graph, "rb"))
-graph = data["graph"]
-signals = data["signals"]
-reserved = data["reserved"]
-conflict = data["conflict"]
-
-
-def physical(node):
-    return node[0] not in ("virtual", "virtual_pin")
-
-
+graph, signals, reserved, conflict = route_model.load(args.graph)
 all_reserved = set().union(*reserved.values())
 inputs = set(args.inputs.split(",")) & set(signals)
 io_nets = {net for net, terminals in signals.items() if any(t[0] == "virtual_pin" for t in terminals)}
@@ -84,13 +73,9 @@ for item in args.pin_window:
 
 metal2_xs = sorted({n[1][0] for n in graph if physical(n) and n[0] == "metal2"})
 
-model = cp_model.CpModel()
-use = defaultdict(dict)
-edge_vars = {}
-flows = {}
-cost_terms = []
-
-for net, terminals in signals.items():
+routing = route_model.Routing(graph)
+for net in sorted(signals):
+    terminals = signals[net]
     real = [t for t in terminals if t[0] == "virtual"]
     forbidden = all_reserved - set(reserved.get(net, ()))
 
@@ -161,63 +146,12 @@ for net, terminals in signals.items():
             if picks[side] not in node_set:
                 raise SystemExit(f"{net}: end node {picks[side]} not available")
             terms.append(picks[side])
-    for n in nodes:
-        use[net][n] = model.NewBoolVar("")
-    for t in terms:
-        model.Add(use[net][t] == 1)
-    count = len(terms)
-    inflow = defaultdict(list)
-    outflow = defaultdict(list)
-    for a, b, w in edges:
-        e = model.NewBoolVar("")
-        flows[(net, a, b)] = []
-        edge_vars[(net, a, b)] = e
-        model.AddImplication(e, use[net][a])
-        model.AddImplication(e, use[net][b])
-        cost_terms.append((e, int(w)))
-        for u, v in ((a, b), (b, a)):
-            if u[0] in ("sink", "landing"):
-                continue
-            f = model.NewIntVar(0, count - 1, "")
-            flows[(net, a, b)].append(f)
-            model.Add(f <= (count - 1) * e)
-            outflow[u].append(f)
-            inflow[v].append(f)
-    root = terms[0]
-    for n in nodes:
-        balance = sum(inflow[n]) - sum(outflow[n])
-        if n == root:
-            model.Add(balance == -(count - 1))
-        elif n in terms:
-            model.Add(balance == 1)
-        else:
-            model.Add(balance == 0)
-    print(net, "nodes", len(nodes), "edges", len(edges), "terminals", count, flush=True)
+    routing.add_tree(net, nodes, terms, edges)
 
-# a used node needs an edge of its own net
-adjacent = defaultdict(list)
-for (net, a, b), e in edge_vars.items():
-    adjacent[(net, a)].append(e)
-    adjacent[(net, b)].append(e)
-for net in use:
-    for n, x in use[net].items():
-        model.AddBoolOr(adjacent[(net, n)] + [x.Not()])
-
-# one net a node, and lclayout's spacing conflicts between nets
-nets_at = defaultdict(list)
-for net in use:
-    for n, x in use[net].items():
-        if physical(n):
-            nets_at[n].append((net, x))
-for n, users in nets_at.items():
-    model.AddAtMostOne([x for _, x in users])
-    for m in conflict.get(n, ()):
-        if m == n or m not in nets_at:
-            continue
-        for net, x in users:
-            others = [y for other, y in nets_at[m] if other != net]
-            if others:
-                model.AddAtMostOne([x] + others)
+routing.connect()
+routing.separate(conflict)
+model = routing.model
+nets_at = routing.nets_at
 
 # cuts keep their spacing within a net too, where lclayout's conflicts only part two nets; the
 # three kinds of contact are all drawn on Cont
@@ -233,51 +167,26 @@ if not args.no_cut_spacing:
                     model.AddAtMostOne([x for _, x in nets_at[n]] + [y for _, y in nets_at[m]])
 
 # an input's pin is a poly contact of its own
-for (net, a, b), e in edge_vars.items():
-    if net in inputs and ("sink", net) in (a, b):
-        pin = b if a[0] == "sink" else a
-        model.AddImplication(e, use[net][("poly_contact", pin[1])])
+routing.pads_on_contacts(sorted(inputs))
 
 # clear window of Metal2 and Via1 around each input pin
-upper = [n for n in nets_at if n[0] in ("metal2", "via1")]
 windowed = set(args.window_nets.split(",")) if args.window_nets else inputs
-for net in windowed & io_nets:
-    sink = ("sink", net)
-    for (owner, a, b), e in edge_vars.items():
-        if owner != net or sink not in (a, b):
-            continue
-        px, py = (b if a == sink else a)[1]
-        dx, dy = windows.get(net, (window_dx, window_dy))
-        for m in upper:
-            if abs(m[1][0] - px) > dx or abs(m[1][1] - py) > dy:
-                continue
-            others = [y for other, y in nets_at[m] if other != net]
-            if others:
-                model.Add(e + sum(others) <= 1)
+for net in sorted(windowed & io_nets):
+    dx, dy = windows.get(net, (window_dx, window_dy))
+    for e, pin in routing.pins(net):
+        for m, others in routing.near(net, pin[1], dx, dy, dy):
+            model.Add(e + sum(others) <= 1)
 
-model.Minimize(sum(w * e for e, w in cost_terms))
-solver = cp_model.CpSolver()
-solver.parameters.max_time_in_seconds = args.time
-solver.parameters.num_workers = args.workers
-solver.parameters.random_seed = args.seed
-solver.parameters.stop_after_first_solution = args.first
-start = time.time()
-status = solver.Solve(model)
-print("status", solver.StatusName(status), "time %.0f" % (time.time() - start),
-      "objective", solver.ObjectiveValue() if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) else None, flush=True)
-if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-    solution = defaultdict(list)
-    for (net, a, b), e in edge_vars.items():
-        if solver.Value(e) and any(solver.Value(f) for f in flows[(net, a, b)]):
-            solution[net].append((a, b))
-    for net, edges in sorted(solution.items()):
-        pin = [a if b[0] == "sink" else b for a, b in edges if "sink" in (a[0], b[0])]
-        layers = defaultdict(int)
-        for a, b in edges:
-            if physical(a) and physical(b) and a[0] == b[0]:
-                layers[a[0]] += 1
-        landing = sorted((a if b[0] == "landing" else b)[1] for a, b in edges if "landing" in (a[0], b[0]))
-        print(net, dict(layers), "pin", pin[0][1] if pin else None, "landing" if landing else "", landing[:1] if landing else "")
-    pickle.dump(dict(solution), open(args.out, "wb"))
-else:
+model.Minimize(sum(w * e for e, w in routing.costs))
+solver, solution = routing.solve(args.work, args.seed, args.first)
+if solution is None:
     raise SystemExit(1)
+for net, edges in sorted(solution.items()):
+    pin = [a if b[0] == "sink" else b for a, b in edges if "sink" in (a[0], b[0])]
+    layers = defaultdict(int)
+    for a, b in edges:
+        if physical(a) and physical(b) and a[0] == b[0]:
+            layers[a[0]] += 1
+    landing = sorted((a if b[0] == "landing" else b)[1] for a, b in edges if "landing" in (a[0], b[0]))
+    print(net, dict(layers), "pin", pin[0][1] if pin else None, "landing" if landing else "", landing[:1] if landing else "")
+route_model.save(solution, args.out)
