@@ -149,7 +149,7 @@ The slices are routed by the exact model (``tools/route_slice.py``, a CP-SAT mod
 
 lclayout's own router, given the pins and the landing through ``fendo.lclayout_run`` (``--rules``), routed the last slice in 5 iterations, but converged on no middle or first slice within 100 iterations (about 60 s to 150 s a run), so all three committed routings come from the exact model.
 
-.. list-table:: Slice routing runs of 2026-12-20 (exact model, ``--first``, 1 to 5 CP-SAT workers)
+.. list-table:: Slice routing runs of 2026-12-20 (exact model, ``--first``, 1 to 5 CP-SAT workers with a limit in seconds, so they do not repeat)
    :header-rows: 1
 
    * - Slice
@@ -183,7 +183,7 @@ lclayout's own router, given the pins and the landing through ``fendo.lclayout_r
    * - first, 8 columns
      - the committed order
      - and LA's window widened to 0.75 by 0.63 um
-     - feasible after 360 s on 4 workers (the committed routing)
+     - feasible after 360 s on 4 workers (committed until the routings were recorded again, below)
    * - last, 4 columns
      - the committed order
      - the same for P
@@ -193,7 +193,33 @@ lclayout's own router, given the pins and the landing through ``fendo.lclayout_r
 
 The joined cell is 78 sites (37.44 um, 141.5 um2), two sites more than the Yosys mapping of the same function on the kit's cells (76 sites), so the area stays on the pending list. In ``signoff run`` of 2026-12-20 it passed drc, lvs, pex, lef, original and abutment, the logic check passed on all 1,536 vectors (512 cases) at tt and ss in 325 s, and both layout faults (P0 and P7 swapped, the select device of EP7 without its chain contact) failed lvs as they must. In Magic's extraction of the CI run of ``1fc117d`` the chain nodes c1 to c6 carry 1.20 fF to 1.22 fF each, c0 0.63 fF and c7 0.29 fF, CLK 7.8 fF, and the wiring of the whole cell 44.19 fF. It has no Liberty yet.
 
-The first run of ``fendo.probe`` on the joined cell found no access point for P1 in every case that it reached before it was stopped after 11 minutes. All three slices were then routed again with each input pin on a poly contact of its own, clear of other nets' Metal2 and Via1 within 0.30 um across and 0.42 um up or down, as ``dor8_1`` is (the middle slice feasible after 666 s on 3 workers). The first pass of the probe on that drawing stopped no instance at P0 to P7, but found no access point for LA in 49 of the first 60 cases, at about 9 s each, before it was stopped. LA's pad sat 0.36 um from the clock's Metal2 landing that ``fendo.join`` adds in the first slice, which lies outside the graph node that the window sees. The committed first slice keeps other nets' Metal2 and Via1 0.75 um across and 0.63 um up or down from LA's pin (feasible after 360 s on 4 workers), and its drawing passes drc and lvs. A probe pass on it had named no pin after 14 minutes of pin access, against about 3 minutes for ``dor8_1``.
+The first run of ``fendo.probe`` on the joined cell found no access point for P1 in every case that it reached before it was stopped after 11 minutes. All three slices were then routed again with each input pin on a poly contact of its own, clear of other nets' Metal2 and Via1 within 0.30 um across and 0.42 um up or down, as ``dor8_1`` is (the middle slice feasible after 666 s on 3 workers). The first pass of the probe on that drawing stopped no instance at P0 to P7, but found no access point for LA in 49 of the first 60 cases, at about 9 s each, before it was stopped. LA's pad sat 0.36 um from the clock's Metal2 landing that ``fendo.join`` adds in the first slice, which lies outside the graph node that the window sees. The first slice was then routed with other nets' Metal2 and Via1 kept 0.75 um across and 0.63 um up or down from LA's pin (feasible after 360 s on 4 workers), and that drawing passed drc and lvs. A probe pass on it had named no pin after 14 minutes of pin access, against about 3 minutes for ``dor8_1``.
+
+The routings of the three slices were recorded again on 2026-12-21 from runs that repeat, and those of the first and middle slices are committed. Each run of ``tools/route_slice.py`` has one CP-SAT worker, seed 0 and a limit in CP-SAT's deterministic time (``--work``), which counts the solver's work instead of wall seconds. The model makes its variables in the order of the nodes' layers and places rather than in the graph's own order, which follows lclayout's string hashing. Two runs on the last slice, on graphs written by two runs of ``tools/route_graph.py`` with different hash seeds, gave the same routing. Every slice keeps the options of the earlier runs: each input pin on a poly contact of its own with a window of 0.30 um across and 0.42 um up or down, LA's window of 0.75 um by 0.63 um in the first slice, and Metal2 and Via1 on every row of the graph (``--grid-y 10``). Held to the 0.21 um rows, the first and middle slices have no routing (infeasible after 110 s and 136 s).
+
+The routing problem of each slice is written by ``tools/route_graph.py OUT.pkl --cell dpe8_1_first --netlist DECK --tech fendo/tech/sg13g2.py --output-dir DIR --placement-file PLACEMENT``, with the slice's deck from ``python -m fendo.dpe dpe8_1 --slices DIR`` and a copy of its placement, because lclayout writes the placement file back in its own format. ``tools/route_record.py`` takes the same arguments, with ``SOLUTION``, ``GRAPH`` and ``RECORD`` set to the routing, the problem and ``cells/dpe8_1/slices/first.routing.json``. The work in the table is CP-SAT's deterministic time at the first routing found, and the wall time is that of the whole run on one core.
+
+.. list-table:: Slice routing runs of 2026-12-21 (one worker, seed 0), first and middle committed
+   :header-rows: 1
+
+   * - Slice
+     - Options of ``tools/route_slice.py``
+     - Work
+     - Wall time
+   * - first
+     - ``--pin CR=5100,840 --touch CLK=2310 --inputs P,LA --window 300,420 --pin-window LA=750,630 --grid-y 10 --first --work 900``
+     - 23.0
+     - 244 s
+   * - middle
+     - ``--pin CL=300,840 --pin CR=4500,840 --touch CLK=2310 --inputs P --window 300,420 --grid-y 10 --first --work 900``
+     - 44.1
+     - 551 s
+   * - last
+     - ``--pin CL=300,840 --touch CLK=2310 --inputs P --window 300,420 --grid-y 10 --first --work 900``
+     - 12.6
+     - 79 s
+
+With the new first and middle slices and the earlier last slice, ``signoff run`` of 2026-12-21 passed ``dpe8_1`` in drc, lvs, pex, lef, abutment, rebuilt and the logic check, and the fault check passed in all four cases. The probe in rows 2 and 5 at x phase 0 found an access point for all 72 pin placements in one pass (387 s on 2 threads). The new last slice passed lclayout's LVS, but drc found a GatPoly gap under Gat.b and a Metal1 piece narrower than M1.a in it, and the fault that removes the select contact under the left chain pad no longer failed lvs, because that routing puts the contact at y 1.05 um instead of 0.84 um. The committed last slice is therefore still the one of the earlier runs. Figures dated 2026-12-20 in this section are of the earlier first and middle slices.
 
 With the spine under PIN CLK, the full probe (``python -m fendo.probe dpe8_1 --rows R``, four runs of two rows each on two threads, 2026-12-20) passed rows 0 and 1 in 1903 s, but in row 2 OpenROAD found no valid access pattern (``DRT-0087``, then ``DRT-0085``) in 6 of the 14 cases (x phases 0, 1 and 6 unflipped, 0, 5 and 6 flipped) and in row 5 in 5 cases. Every pin had access points there, but no set of them was clean together. The two failing cases of row 2 at x phase 0 passed with CLK left out of the abstract, and they also passed with CLK's pin on Metal1 and Metal2 alone, on Metal3 alone, or on Metal1 and Metal3. ``fendo.lef`` therefore writes Metal3 as an obstruction even where it belongs to a pin's net, so CLK's pin is its eight Metal1 pads and Metal2 landings. With that abstract every pin of ``dpe8_1`` had access in all 112 cases, in four runs of 28 cases that took 1116 s to 1134 s each on two threads (2026-12-20).
 
@@ -342,7 +368,7 @@ Own routing in eleven columns
 
 An eleventh column takes the pins out from under the pMOS. In the committed placement the nMOS row reads ZN, an empty column, FOOT0 and the eight inputs, and the pMOS row reads ZP over ZN, KEEP over the empty column and PRE over FOOT0, so CLK is one straight poly column and no input lies under a pMOS. The cell is 15 sites (7.20 um, 27.22 um2), which meets the specification's area row of 15 sites but is one site wider than the ten-column cell.
 
-lclayout's own router was not tried on this placement. Its routing comes from the exact model instead, kept in ``tools/`` as the generator of ``cells/dor8_1/routing.json``. Each input's pin must sit on a poly contact of its own, with no Metal2 or Via1 of another net within 0.30 um across and 0.42 um up or down of it. The chain was:
+lclayout's own router was not tried on this placement. Its routing comes from the exact model instead, kept in ``tools/`` as the generator of ``cells/dor8_1/routing.json``. Each input's pin must sit on a poly contact of its own, with no Metal2 or Via1 of another net within 0.30 um across and 0.42 um up or down of it. The first chain, of 2026-12-20, ran on several CP-SAT workers with limits in seconds:
 
 .. list-table::
    :header-rows: 1
@@ -366,7 +392,39 @@ lclayout's own router was not tried on this placement. Its routing comes from th
      - ``tools/route_record.py`` replays it through lclayout and writes ``cells/dor8_1/routing.json``
      - lclayout's LVS passes
 
-CP-SAT runs on several workers with a limit in seconds do not repeat, so running the chain again can give another routing. The committed one is replayed by every build, and its raw-layout digest is held by ``[[rebuilt]]``. Its Metal2 lies between y 0.68 um and 3.10 um in the finished cell. With a window of 600 by 420 around CLK the same chain also routed the block (48, 14, 16 and 0 violations).
+Runs on several workers with a limit in seconds do not repeat, so running that chain again cannot give the committed routing back. The chain was run again on 2026-12-21 on one worker with seed 0 and a limit in CP-SAT's deterministic time (``--work``), each step from the solution of the step before (``--hint``). Such runs repeat exactly, but the routing of this chain failed the checks below, so the committed routing is still the one of the first chain. DECK is lclayout's deck from ``python -m fendo.render dor8_1 --lclayout DECK``, and the wall times are of whole runs on one core.
+
+.. list-table:: Routing chain of 2026-12-21 (one worker, seed 0), not committed
+   :header-rows: 1
+
+   * - Step
+     - Command
+     - Result
+     - Wall time
+   * - routing problem
+     - ``tools/route_graph.py GRAPH.pkl --cell dor8_1 --netlist DECK --tech fendo/tech/sg13g2.py --output-dir DIR --placement-file cells/dor8_1/placement.json``
+     - 2,179 nodes, 10,760 edges
+     - 3 s
+   * - most clear pins
+     - ``tools/route_exact.py GRAPH.pkl --soft --pin-dx 300 --pin-dy 420 --pad-pins --work 600 --out SOFT.pkl``
+     - optimal, 9 of 9, after 19.9 of work
+     - 137 s
+   * - every window, least wire cost
+     - ``tools/route_exact.py GRAPH.pkl --pin-dx 300 --pin-dy 420 --pad-pins --work 30 --hint SOFT.pkl --out LEAST.pkl``
+     - feasible at the limit, wire cost 1,595,315
+     - 600 s
+   * - a wider window above CLK
+     - the same with ``--pin-window CLK=600,630 --hint LEAST.pkl --out CLK.pkl``
+     - feasible at the limit, wire cost 4,605,835
+     - 420 s
+   * - record
+     - ``SOLUTION=CLK.pkl GRAPH=GRAPH.pkl RECORD=cells/dor8_1/routing.json tools/route_record.py`` with the arguments of ``tools/route_graph.py``
+     - lclayout's LVS passes
+     - 17 s
+
+A limit of 100 on the second step had not ended after 34 minutes and was stopped. The drawing of this chain passed lclayout's LVS, and ``signoff run`` passed it in lvs, lef and pex, but drc found Metal2 narrower than M2.a, closer than M2.b and off the 5 nm grid, and two Via1 closer than V1.b, between x 0.9 um and 1.4 um and y 1.4 um and 1.9 um, and abutment also found Metal1 closer than M1.b across the right edge. Its Metal2 reached from y 0.53 um to 3.38 um, with a Via1 of VDD at y 3.23 um, and it holds three diffusion contacts of the edge weight 1.5e6, which the committed routing does without. ``fendo.probe`` found an access point for every one of the 1,120 pin placements in one pass (602 s on 2 threads), but in the route trial the Fendo block had 70, 55, 43, 41 and 41 violations in its first five iterations, against zero at iteration 1 for the kit-only control, and the run was stopped.
+
+The committed routing is replayed by every build, and its raw-layout digest is held by ``[[rebuilt]]``. Its Metal2 lies between y 0.68 um and 3.10 um in the finished cell. With a window of 600 by 420 around CLK the first chain also routed the block (48, 14, 16 and 0 violations).
 
 On 2026-12-20 the committed drawing passed ``signoff run`` in drc, abutment, lvs, pex, lef, original and rebuilt. ``make probe`` found every one of the 1,120 pin placements (10 signal pins in 112 cases) with an access point in one pass of 178 s on 2 threads. The route trial reached zero violations at iteration 3 (42, 7, 1 and 0 violations, 50 s), against iteration 1 for the kit-only control, within the limit of control + 5, in 114 s on 2 threads.
 
