@@ -195,7 +195,7 @@ The joined cell is 78 sites (37.44 um, 141.5 um2), two sites more than the Yosys
 
 The first run of ``fendo.probe`` on the joined cell found no access point for P1 in every case that it reached before it was stopped after 11 minutes. All three slices were then routed again with each input pin on a poly contact of its own, clear of other nets' Metal2 and Via1 within 0.30 um across and 0.42 um up or down, as ``dor8_1`` is (the middle slice feasible after 666 s on 3 workers). The first pass of the probe on that drawing stopped no instance at P0 to P7, but found no access point for LA in 49 of the first 60 cases, at about 9 s each, before it was stopped. LA's pad sat 0.36 um from the clock's Metal2 landing that ``fendo.join`` adds in the first slice, which lies outside the graph node that the window sees. The first slice was then routed with other nets' Metal2 and Via1 kept 0.75 um across and 0.63 um up or down from LA's pin (feasible after 360 s on 4 workers), and that drawing passed drc and lvs. A probe pass on it had named no pin after 14 minutes of pin access, against about 3 minutes for ``dor8_1``.
 
-The routings of the three slices were recorded again on 2026-12-21 from runs that repeat, and those of the first and middle slices are committed. Each run of ``tools/route_slice.py`` has one CP-SAT worker, seed 0 and a limit in CP-SAT's deterministic time (``--work``), which counts the solver's work instead of wall seconds. The model makes its variables in the order of the nodes' layers and places rather than in the graph's own order, which follows lclayout's string hashing. Two runs on the last slice, on graphs written by two runs of ``tools/route_graph.py`` with different hash seeds, gave the same routing. Every slice keeps the options of the earlier runs: each input pin on a poly contact of its own with a window of 0.30 um across and 0.42 um up or down, LA's window of 0.75 um by 0.63 um in the first slice, and Metal2 and Via1 on every row of the graph (``--grid-y 10``). Held to the 0.21 um rows, the first and middle slices have no routing (infeasible after 110 s and 136 s).
+The routings of the three slices were recorded again on 2026-12-21 from runs that repeat, and those of the first and middle slices are committed. Each run of ``tools/route_slice.py`` has one CP-SAT worker, seed 0 and a limit in CP-SAT's deterministic time (``--work``), which counts the solver's work instead of wall seconds. The model makes its variables in the order of the nodes' layers and places rather than in the graph's own order, which follows lclayout's string hashing. The first and middle slices were routed and recorded a second time from graphs written with another string hash seed, and both came out byte for byte the same as the committed files. ``tools/route_record.py`` writes the nets in name order for this, because lclayout lists them in the order of its string hashing. Every slice keeps the options of the earlier runs: each input pin on a poly contact of its own with a window of 0.30 um across and 0.42 um up or down, LA's window of 0.75 um by 0.63 um in the first slice, and Metal2 and Via1 on every row of the graph (``--grid-y 10``). Held to the 0.21 um rows, the first and middle slices have no routing (infeasible after 110 s and 136 s).
 
 The routing problem of each slice is written by ``tools/route_graph.py OUT.pkl --cell dpe8_1_first --netlist DECK --tech fendo/tech/sg13g2.py --output-dir DIR --placement-file PLACEMENT``, with the slice's deck from ``python -m fendo.dpe dpe8_1 --slices DIR`` and a copy of its placement, because lclayout writes the placement file back in its own format. ``tools/route_record.py`` takes the same arguments, with ``SOLUTION``, ``GRAPH`` and ``RECORD`` set to the routing, the problem and ``cells/dpe8_1/slices/first.routing.json``. The work in the table is CP-SAT's deterministic time at the first routing found, and the wall time is that of the whole run on one core.
 

@@ -33,8 +33,9 @@ def same_terminal(graph, v, p, net):
 def route(self, graph, signals, reserved_nodes=None, node_conflict=None, equivalent_nodes=None, is_virtual_node_fn=None):
     if len(signals) <= 2:
         return original(self, graph, signals, reserved_nodes, node_conflict, equivalent_nodes, is_virtual_node_fn)
+    # nets in name order, because lclayout lists them in the order of its string hashing
     trees = {}
-    for net, terminals in signals.items():
+    for net, terminals in sorted(signals.items()):
         pins = [t for t in terminals if t[0] == "virtual_pin"]
         tree = nx.Graph()
         virtual = {}
