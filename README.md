@@ -49,7 +49,7 @@ The Python module `klayout` is pinned to 0.29.12 because lclayout 0.0.18 fails i
 | `tools/dpe_place.py`, `tools/route_slice.py`, `tools/dpe_vectors.py` | the generators of the slice placements in `cells/dpe8_1/slices`, of their routings (with `tools/route_graph.py` and `route_record.py`) and of the logic check's vectors in `signoff/dpe_vectors.toml` |
 | `fendo/probe.py`, `fendo/route_trial.py` | pin access of a cell in every row and phase, and the small block that routes it |
 | `block/` | the pe64 block: RTL, the generator of the Fendo netlist, the testbench, the OpenROAD flow, the GDS merge, the Yosys script of the kit block and the report |
-| `tools/route_graph.py`, `route_exact.py`, `route_record.py` | the project's own router on lclayout's routing graph (a CP-SAT model that keeps other nets' Metal2 off the input pins and the rails), the generator of the committed `cells/dor8_1/routing.json` |
+| `tools/route_graph.py`, `route_model.py`, `route_exact.py`, `route_record.py` | the project's own router on lclayout's routing graph (a CP-SAT model on one worker with a fixed seed and a work limit, which keeps other nets' Metal2 off the input pins and the rails), the generator of the committed `cells/dor8_1/routing.json` |
 | `fendo/ngspice.py` | every ngspice run outside sign-off, and the check of its log (exit status, error lines, failed measures, and the last time point of each transient against its stop time) |
 | `benches/` | sign-off decks of each cell, rendered by `fendo/bench.py` from `benches/templates` and `benches/conditions.toml`; the loop's own decks come from the same templates |
 | `cells/CELL/` | sizing, placement, schematic, Verilog model and LEF of a cell |
