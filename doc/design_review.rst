@@ -86,7 +86,7 @@ The architecture of the Fendo library and its encoder block was read before any 
      - The gap rule of ``clk2ph_1`` protects only the latched OR inputs. D0 to D63 feed the data PEs without a latch, must hold until PH2 falls at their pins and must be stable before PH1D rises, so at the limit of the rule no valid input timing may exist.
      - serious
      - At every corner the gap must also exceed the sum of the PH2 tree delay, the Pi hold, the OR input setup and a stated arrival spread of D, less the PH1D buffer delay. The block documentation gives the input window relative to CLK.
-     - Comes with the routed block, which is not built yet. The case stands in the pending list until then.
+     - The pe64 block is placed and routed (Block document), but ``clk2ph_1`` is not drawn yet and a kit stand-in gives a gap that nothing sizes, and the block has no SDC for the input windows. The case stands in the pending list (``review:15``, ``stand-in:clk2ph_1``, ``block:sdc``) until then.
    * - 16
      - The noise margin is signed off only at tt and ss, but the leakage of eight parallel pull-downs at the noise level is worst at ff and 125 C. A keeper that just passes at tt and ss may let ``dor8_1`` give a false 1 on fast, hot silicon.
      - serious
