@@ -219,7 +219,7 @@ The routing problem of each slice is written by ``tools/route_graph.py OUT.pkl -
      - 12.6
      - 79 s
 
-With the new first and middle slices and the earlier last slice, ``signoff run`` of 2026-12-21 passed ``dpe8_1`` in drc, lvs, pex, lef, abutment, rebuilt and the logic check, and the fault check passed in all four cases. The probe in rows 2 and 5 at x phase 0 found an access point for all 72 pin placements in one pass (387 s on 2 threads). The new last slice passed lclayout's LVS, but drc found a GatPoly gap under Gat.b and a Metal1 piece narrower than M1.a in it, and the fault that removes the select contact under the left chain pad no longer failed lvs, because that routing puts the contact at y 1.05 um instead of 0.84 um. The committed last slice is therefore still the one of the earlier runs. Figures dated 2026-12-20 in this section are of the earlier first and middle slices.
+With the new first and middle slices and the earlier last slice, ``signoff run`` of 2026-12-21 passed ``dpe8_1`` in drc, lvs, pex, lef, abutment, rebuilt and the logic check, and the fault check passed in all four cases. The probe in rows 2 and 5 at x phase 0 found an access point for all 72 pin placements in one pass (387 s on 2 threads). The full probe of the committed cell on 2026-12-21, in four runs of two rows each on two threads, found an access point for all 2,016 pin placements of the 112 cases in one pass, in 2478 s to 2584 s a run, about 90 s a case against about 40 s with the earlier first and middle slices. The new last slice passed lclayout's LVS, but drc found a GatPoly gap under Gat.b and a Metal1 piece narrower than M1.a in it, and the fault that removes the select contact under the left chain pad no longer failed lvs, because that routing puts the contact at y 1.05 um instead of 0.84 um. The committed last slice is therefore still the one of the earlier runs. Figures dated 2026-12-20 in this section are of the earlier first and middle slices.
 
 With the spine under PIN CLK, the full probe (``python -m fendo.probe dpe8_1 --rows R``, four runs of two rows each on two threads, 2026-12-20) passed rows 0 and 1 in 1903 s, but in row 2 OpenROAD found no valid access pattern (``DRT-0087``, then ``DRT-0085``) in 6 of the 14 cases (x phases 0, 1 and 6 unflipped, 0, 5 and 6 flipped) and in row 5 in 5 cases. Every pin had access points there, but no set of them was clean together. The two failing cases of row 2 at x phase 0 passed with CLK left out of the abstract, and they also passed with CLK's pin on Metal1 and Metal2 alone, on Metal3 alone, or on Metal1 and Metal3. ``fendo.lef`` therefore writes Metal3 as an obstruction even where it belongs to a pin's net, so CLK's pin is its eight Metal1 pads and Metal2 landings. With that abstract every pin of ``dpe8_1`` had access in all 112 cases, in four runs of 28 cases that took 1116 s to 1134 s each on two threads (2026-12-20).
 
