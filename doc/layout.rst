@@ -221,9 +221,24 @@ The routing problem of each slice is written by ``tools/route_graph.py OUT.pkl -
 
 With the new first and middle slices and the earlier last slice, ``signoff run`` of 2026-12-21 passed ``dpe8_1`` in drc, lvs, pex, lef, abutment, rebuilt and the logic check, and the fault check passed in all four cases. The probe in rows 2 and 5 at x phase 0 found an access point for all 72 pin placements in one pass (387 s on 2 threads). The full probe of the committed cell on 2026-12-21, in four runs of two rows each on two threads, found an access point for all 2,016 pin placements of the 112 cases in one pass, in 2478 s to 2584 s a run, about 90 s a case against about 40 s with the earlier first and middle slices. The new last slice passed lclayout's LVS, but drc found a GatPoly gap under Gat.b and a Metal1 piece narrower than M1.a in it, and the fault that removes the select contact under the left chain pad no longer failed lvs, because that routing puts the contact at y 1.05 um instead of 0.84 um. The committed last slice is therefore still the one of the earlier runs. Figures dated 2026-12-20 in this section are of the earlier first and middle slices.
 
+The clock was also tried on Metal2 alone across the committed seven-column middle slice, on the same graph and with the options of its committed run except ``--touch``, one worker, seed 0 and a work limit of 900. With ``--strap CLK=Y`` the net holds the whole Metal2 row at Y, and with ``--ends CLK=Y`` it holds the outermost Metal2 nodes of row Y and joins them inside the slice on any layer. CP-SAT proved every case infeasible, so the middle slice of seven columns cannot carry CLK from edge to edge below Metal3 with the pin windows of 0.30 by 0.42 um.
+
+.. list-table:: Clock across the middle slice below Metal3, runs of 2026-12-21 (one worker, seed 0, work limit 900)
+   :header-rows: 1
+
+   * - Rule
+     - Rows tried (y, um)
+     - Result
+   * - ``--strap CLK=Y``
+     - 0.63, 1.26, 2.10, 2.31, 2.52, 2.94
+     - infeasible at 14.4 to 18.7 of work, 86 s to 161 s each
+   * - ``--ends CLK=Y``
+     - 0.63, 1.26, 2.10, 2.31, 2.52, 2.94
+     - infeasible at 19.1 to 26.3 of work, 171 s to 275 s each
+
 With the spine under PIN CLK, the full probe (``python -m fendo.probe dpe8_1 --rows R``, four runs of two rows each on two threads, 2026-12-20) passed rows 0 and 1 in 1903 s, but in row 2 OpenROAD found no valid access pattern (``DRT-0087``, then ``DRT-0085``) in 6 of the 14 cases (x phases 0, 1 and 6 unflipped, 0, 5 and 6 flipped) and in row 5 in 5 cases. Every pin had access points there, but no set of them was clean together. The two failing cases of row 2 at x phase 0 passed with CLK left out of the abstract, and they also passed with CLK's pin on Metal1 and Metal2 alone, on Metal3 alone, or on Metal1 and Metal3. ``fendo.lef`` therefore writes Metal3 as an obstruction even where it belongs to a pin's net, so CLK's pin is its eight Metal1 pads and Metal2 landings. With that abstract every pin of ``dpe8_1`` had access in all 112 cases, in four runs of 28 cases that took 1116 s to 1134 s each on two threads (2026-12-20).
 
-Pin access spends about 40 s on two threads on each placement of ``dpe8_1``, against about 1.5 s for ``dor8_1``, so the full probe takes about 75 minutes on two cores. A profile of OpenROAD (``perf``) put two thirds of the time in the design-rule checker's setup of polygon corners, which grows with the square of the obstruction's vertex count: 534 on Metal1 and 510 on Metal2 for ``dpe8_1``, against 70 and 56 for ``dor8_1``. Filling the gaps between obstructions that no wire of another net fits in cut two placements from 237 s to 143 s on one thread, and also taking the spine out of the pin to 93 s, which is still too slow for the tests, so the abstract keeps the drawn obstructions. ``make test`` probes ``dpe8_1`` in rows 2 and 5 at x phase 0 only, which are its four orientations and the rows where the earlier abstract failed, and ``signoff/pending`` keeps the row ``probe-cases:dpe8_1``. ``make probe`` runs all 112 cases.
+Pin access spent about 40 s on two threads on each placement of the ``dpe8_1`` of 2026-12-20, against about 1.5 s for ``dor8_1``, so the full probe took about 75 minutes on two cores. On the slices recorded again on 2026-12-21 it takes about 90 s a placement (below). A profile of OpenROAD (``perf``) put two thirds of the time in the design-rule checker's setup of polygon corners, which grows with the square of the obstruction's vertex count: 534 on Metal1 and 510 on Metal2 for ``dpe8_1``, against 70 and 56 for ``dor8_1``. Filling the gaps between obstructions that no wire of another net fits in cut two placements from 237 s to 143 s on one thread, and also taking the spine out of the pin to 93 s, which is still too slow for the tests, so the abstract keeps the drawn obstructions. ``make test`` probes ``dpe8_1`` in rows 2 and 5 at x phase 0 only, which are its four orientations and the rows where the earlier abstract failed, and ``signoff/pending`` keeps the row ``probe-cases:dpe8_1``. ``make probe`` runs all 112 cases.
 
 Pins
 ----
@@ -433,7 +448,7 @@ Before, the ten-column cell had A2, A4 and A5 without access in all 112 cases, Z
 CI budget
 ---------
 
-A run of ``.ci/run`` on a clean clone of commit ``1fc117d`` on 2026-12-20, with an empty HOME and held to two cores of the machine (``taskset -c 0,1``), took 1724 s and passed. The Python environments took 78 s and 37 s, the replayed draw of ``dor8_1`` and ``dpe8_1`` with benches and extraction 36 s, the characterisation of ``dor8_1`` at tt and ss on two workers 436 s, ``signoff run`` 459 s (442 s of it the logic check, most of that the 1,536 vectors of ``dpe8_1``), the pin-access probe 370 s (all 112 cases of ``dor8_1`` and 4 of ``dpe8_1``), the route trial 120 s and pytest 188 s (385 tests passed, one listed miss).
+A run of ``.ci/run`` in a fresh clone of commit ``1fc117d`` on 2026-12-20, with an empty HOME and held to two cores of the machine (``taskset -c 0,1``), took 1724 s and passed. The Python environments took 78 s and 37 s, the replayed draw of ``dor8_1`` and ``dpe8_1`` with benches and extraction 36 s, the characterisation of ``dor8_1`` at tt and ss on two workers 436 s, ``signoff run`` 459 s (442 s of it the logic check, most of that the 1,536 vectors of ``dpe8_1``), the pin-access probe 370 s (all 112 cases of ``dor8_1`` and 4 of ``dpe8_1``), the route trial 120 s and pytest 188 s (385 tests passed, one listed miss).
 
 .. list-table::
    :header-rows: 1
@@ -449,7 +464,7 @@ A run of ``.ci/run`` on a clean clone of commit ``1fc117d`` on 2026-12-20, with 
      - 36 s measured for ``dor8_1`` and ``dpe8_1`` with replayed routings
    * - pin-access probe, first pass of each cell
      - 29 min
-     - about 200 s measured for ``dor8_1`` and 170 s for four placements of ``dpe8_1``
+     - about 200 s measured for ``dor8_1``, and 170 s for four placements of ``dpe8_1`` on the slices of 2026-12-20, 387 s on those of 2026-12-21
    * - route trial
      - 2 min
      - 120 s measured
@@ -460,13 +475,13 @@ A run of ``.ci/run`` on a clean clone of commit ``1fc117d`` on 2026-12-20, with 
      - 20 min
      - 459 s measured for ``dor8_1`` and ``dpe8_1`` with four faults
    * - place and route both blocks
-     - 7 min
-     - not yet measured
+     - 55 min
+     - 360 s of pin access and 2815 s of detailed routing for the Fendo block, which still ended with violations, and 33 s and 73 s for the kit block, on two threads (Block document, runs)
    * - pytest
      - 4 min
      - 188 s measured
    * - total
-     - 140 min
+     - 188 min
      -
 
 The budget does not close. Characterisation is now the largest line: ``fendo.characterise`` runs each table point of each of the eight inputs as its own transient with a settling time before every edge, and ten cells at its present rate would take about an hour and a half. The probe's pin-access passes are the second largest line. Running the inputs of one table point as parallel instances in one transient, and sharing the settling time between points, are the next cuts. The probe's line assumes that every cell's pins are as reachable as those of ``dor8_1`` now are.
