@@ -50,10 +50,12 @@ Runs
      - 360 s
      - 2815 s
      - 10 violations
-   * - Fendo block, committed abstract, 50% utilisation
+   * - Fendo block, abstract of 2026-12-20, 50% utilisation
      - not recorded
      - not recorded
      - 20 violations, at the P pins of three data encoders and one PH2 branch
+
+On 2026-12-21, with the first and middle slices of ``dpe8_1`` recorded again by the repeatable router (Layout document, dpe8_1 in slices), ``make block-fendo`` at 55% utilisation on two threads took 907 s of pin access and still had 366 violations at the 12th iteration of detailed routing, against about 8 from the 8th iteration on with the earlier slices. The new slices pass every check of the cell and the probe, but route far worse in the block.
 
 In every Fendo run at 55% utilisation the violations lie at the look-ahead ``dpe8_1`` alone, whose inputs come from the latches inside the core. The Metal2 spacing violations sit just under its P pins (cell y 1.41 um to 1.59 um), where the Metal2 pad of a Via2 stacked on the pin comes 0.18 um from the obstruction of the cell's Metal2 clock landing, against 0.21 um. The Metal3 ones lie against the cell's clock spine. The violations follow the P pins when the placement changes, so the fix belongs to the cell: more room between the P pins and the landings, and the cell's Via1 and Via2 cuts in the abstract, because KLayout's minimal deck also found one V2.a where the router's Via2 on a CLK landing overlaps the cell's own. Until the Fendo block routes clean, ``signoff/fendo.toml`` has no ``[routed]`` entry and the routed check stays open. Both routed netlists pass the testbench.
 
