@@ -162,3 +162,19 @@ def test_terminal_outside_the_graph(tmp_path):
     result = route("slice", write(tmp_path, data), tmp_path / "routing.pkl", [])
     assert result.returncode != 0
     assert "terminals of N1 are not in the graph" in result.stderr
+
+
+def test_strap_takes_the_one_row_outside_the_window(tmp_path):
+    data = problem("route_window_room.json")
+    out = tmp_path / "routing.pkl"
+    result = route("slice", write(tmp_path, data), out, SCRIPTS["slice"][1](300) + ["--strap", "N1=1260/2100:metal2"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert {(600, 2100), (900, 2100), (1200, 2100)} <= metal2_of(physical_routing(out, data["graph"]), "N1")
+
+
+def test_strap_rows_all_inside_the_window_fail(tmp_path):
+    out = tmp_path / "routing.pkl"
+    result = route("slice", write(tmp_path, problem("route_window_room.json")), out,
+                   SCRIPTS["slice"][1](300) + ["--strap", "N1=1050/1260"])
+    assert result.returncode != 0
+    assert "status INFEASIBLE" in result.stdout

@@ -73,11 +73,19 @@ class Routing:
     def sort(self, nodes):
         return sorted(nodes, key=self.key)
 
-    def add_tree(self, net, nodes, terminals, edges):
+    def add_tree(self, net, nodes, terminals, edges, choices=()):
         """nodes may hold a sink or landing node beside the graph's, which flow only reaches;
-        edges are (a, b, weight)."""
+        edges are (a, b, weight). Each of choices is a list of node groups, of which the tree
+        joins exactly one group as terminals."""
         nodes = self.sort(set(nodes))
         terminals = self.sort(set(terminals))
+        optional = {}
+        for groups in choices:
+            picks = [self.model.NewBoolVar("") for _ in groups]
+            self.model.AddExactlyOne(picks)
+            for pick, group in zip(picks, groups):
+                for n in self.sort(set(group) - set(terminals)):
+                    optional.setdefault(n, []).append(pick)
         pairs = {}
         for a, b, weight in edges:
             if self.key(a) > self.key(b):
@@ -88,8 +96,11 @@ class Routing:
         use = self.use[net] = {n: self.model.NewBoolVar("") for n in nodes}
         for t in terminals:
             self.model.Add(use[t] == 1)
+        for n, picks in optional.items():
+            for pick in picks:
+                self.model.AddImplication(pick, use[n])
 
-        count = len(terminals)
+        count = len(terminals) + sum(max(len(group) for group in groups) for groups in choices)
         inflow = defaultdict(list)
         outflow = defaultdict(list)
         for a, b in ordered:
@@ -110,12 +121,15 @@ class Routing:
 
         # the root sends flow, so it cannot be a sink or landing
         root = next(t for t in terminals if t[0] not in ENDS)
+        demand = {n: sum(picks) for n, picks in optional.items()}
         for n in nodes:
             balance = sum(inflow[n]) - sum(outflow[n])
             if n == root:
-                self.model.Add(balance == -(count - 1))
+                self.model.Add(balance == -(len(terminals) - 1) - sum(demand.values()))
             elif n in terminals:
                 self.model.Add(balance == 1)
+            elif n in demand:
+                self.model.Add(balance == demand[n])
             else:
                 self.model.Add(balance == 0)
         print(net, "nodes", len(nodes), "edges", len(ordered), "terminals", count, flush=True)

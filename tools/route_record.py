@@ -15,6 +15,12 @@ from fendo import lclayout_run
 
 original = hv_router.HVGraphRouter.route
 solution = pickle.load(open(os.environ["SOLUTION"], "rb"))
+# ROWS=CLK=2310:metal1 keeps the ends of a strap at the slice edges, where fendo.join meets them
+rows = {}
+for item in filter(None, os.environ.get("ROWS", "").split(";")):
+    net, place = item.split("=")
+    y, layer = place.split(":")
+    rows[net] = (int(y), layer)
 # the graph that the solution was found on, to tell apart two terminals of one net that join the
 # same node (two gates in one column)
 dumped = pickle.load(open(os.environ["GRAPH"], "rb"))["graph"] if "GRAPH" in os.environ else None
@@ -48,6 +54,10 @@ def route(self, graph, signals, reserved_nodes=None, node_conflict=None, equival
                     virtual[v] = same_terminal(graph, v, p, net)
         # a Via2 lands on the Metal2 node that reaches the landing, so that leaf stays
         kept = {(a if b[0] == "landing" else b) for a, b in edges if "landing" in (a[0], b[0])}
+        if net in rows:
+            y, layer = rows[net]
+            xs = [n[1][0] for n in graph if n[0] == layer]
+            kept |= {(layer, (min(xs), y)), (layer, (max(xs), y))}
         for a, b in edges:
             if "landing" in (a[0], b[0]):
                 continue

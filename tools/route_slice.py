@@ -22,11 +22,14 @@ parser = argparse.ArgumentParser()
 parser.add_argument("graph")
 parser.add_argument("--out", required=True)
 parser.add_argument("--inputs", default="P,LA", help="nets whose pin is a poly contact of their own, kept off Metal2")
-parser.add_argument("--strap", action="append", default=[], help="NET=Y: the net holds the whole Metal2 row at Y")
+parser.add_argument("--strap", action="append", default=[],
+                    help="NET=Y[/Y...][:LAYER]: the net holds the whole row at Y, or at one of the Ys, on LAYER "
+                         "(metal1 or metal2, default metal2)")
 parser.add_argument("--touch", action="append", default=[],
                     help="NET=Y: the net holds at least one Metal2 node of row Y, where a Via2 can land")
 parser.add_argument("--ends", action="append", default=[],
-                    help="NET=Y[:left|right]: the net holds the outermost Metal2 nodes of row Y, joined inside the slice")
+                    help="NET=Y[:left|right][:LAYER]: the net holds the outermost nodes of row Y on LAYER (default metal2), "
+                         "joined inside the slice")
 parser.add_argument("--pin", action="append", default=[], help="NET=X,Y: the net's pin is the Metal1 node at X,Y")
 parser.add_argument("--window", default="300,420", help="half width and half height of an input pin's clear window")
 parser.add_argument("--metal2-pins", default="", help="nets that also reach a Metal2 node of their own, for a Via2 from above")
@@ -48,15 +51,26 @@ graph, signals, reserved, conflict = route_model.load(args.graph)
 all_reserved = set().union(*reserved.values())
 inputs = set(args.inputs.split(",")) & set(signals)
 io_nets = {net for net, terminals in signals.items() if any(t[0] == "virtual_pin" for t in terminals)}
+ROW_LAYERS = ("metal1", "metal2")
+
+
+def row_rule(place):
+    """Y[/Y...][:left,right][:LAYER] as (ys, sides, layer)."""
+    ys, *rest = place.split(":")
+    layer = rest.pop() if rest and rest[-1] in ROW_LAYERS else "metal2"
+    sides = rest[0].split(",") if rest and rest[0] else ["left", "right"]
+    return [int(y) for y in ys.split("/")], sides, layer
+
+
 straps = {}
 for item in args.strap:
-    net, y = item.split("=")
-    straps[net] = int(y)
+    net, place = item.split("=")
+    y, _, layer = row_rule(place)
+    straps[net] = (y, layer)
 ends = {}
 for item in args.ends:
     net, place = item.split("=")
-    y, _, sides = place.partition(":")
-    ends[net] = (int(y), sides.split(",") if sides else ["left", "right"])
+    ends[net] = row_rule(place)
 touch = {}
 for item in args.touch:
     net, y = item.split("=")
@@ -71,7 +85,7 @@ for item in args.pin_window:
     net, sizes = item.split("=")
     windows[net] = tuple(int(value) for value in sizes.split(","))
 
-metal2_xs = sorted({n[1][0] for n in graph if physical(n) and n[0] == "metal2"})
+columns = {layer: sorted({n[1][0] for n in graph if physical(n) and n[0] == layer}) for layer in ROW_LAYERS}
 
 routing = route_model.Routing(graph)
 for net in sorted(signals):
@@ -118,12 +132,14 @@ for net in sorted(signals):
             edges.append((n, sink, 0))
         terms.append(sink)
         nodes.append(sink)
+    choices = []
     if net in straps:
-        row = [("metal2", (x, straps[net])) for x in metal2_xs]
-        missing = [n for n in row if n not in node_set]
+        ys, layer = straps[net]
+        rows = [[(layer, (x, y)) for x in columns[layer]] for y in ys]
+        missing = [n for row in rows for n in row if n not in node_set]
         if missing:
             raise SystemExit(f"{net}: strap nodes not available: {missing[:3]}")
-        terms.extend(row)
+        choices.append(rows)
     if net in args.metal2_pins.split(","):
         spine_y, spine_clear = (int(value) for value in args.spine.split(","))
         landing = ("landing", net)
@@ -140,13 +156,19 @@ for net in sorted(signals):
         terms.append(landing)
         nodes.append(landing)
     if net in ends:
-        y, sides = ends[net]
-        picks = {"left": ("metal2", (metal2_xs[0], y)), "right": ("metal2", (metal2_xs[-1], y))}
-        for side in sides:
-            if picks[side] not in node_set:
-                raise SystemExit(f"{net}: end node {picks[side]} not available")
-            terms.append(picks[side])
-    routing.add_tree(net, nodes, terms, edges)
+        ys, sides, layer = ends[net]
+        rows = []
+        for y in ys:
+            picks = {"left": (layer, (columns[layer][0], y)), "right": (layer, (columns[layer][-1], y))}
+            for side in sides:
+                if picks[side] not in node_set:
+                    raise SystemExit(f"{net}: end node {picks[side]} not available")
+            rows.append([picks[side] for side in sides])
+        choices.append(rows)
+    for groups in choices:
+        if len(groups) == 1:
+            terms.extend(groups[0])
+    routing.add_tree(net, nodes, terms, edges, [groups for groups in choices if len(groups) > 1])
 
 routing.connect()
 routing.separate(conflict)
