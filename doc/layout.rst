@@ -138,12 +138,12 @@ dpe8_1 in slices
 
 A single minimum keeper (0.15 um at 0.13 um) held the dynamic node of EP7 at 0.82 V against the ten devices in series at ss in a schematic run, and EP5 rose only after 1.67 ns. Two in series let EP7 rise 0.90 ns after CLK (23.4 fF load). lclayout draws only minimum-length gates, so every bit has the stacked keeper, which costs one pMOS column a slice.
 
-``tools/dpe_place.py`` writes the slice placements (``cells/dpe8_1/slices``). Each chain node shared with a neighbour has a diffusion in the slice's edge column, and its pad sits at y = 0.84 um, so ``fendo.join`` joins two slices with one Metal1 box of 0.90 by 0.30 um. CLK cannot cross a slice on Metal2. No Metal2 row stays free of the other nets across any placement that was tried, so the clock of each slice only reaches Metal2 on the row y = 2.31 um, and ``fendo.join`` lays a Metal3 spine over the whole cell with a Via2 and a Metal2 landing of the minimum area on each slice's node. The LEF writes the spine as an obstruction and CLK's pin as its Metal1 pads and Metal2 landings (see the probe below).
+``tools/dpe_place.py`` writes the slice placements (``cells/dpe8_1/slices``). Each chain node shared with a neighbour has a diffusion in the slice's edge column, and its pad sits at y = 0.84 um, so ``fendo.join`` joins two slices with one Metal1 box of 0.90 by 0.30 um. The clock ends on Metal1 at y = 2.31 um in the same edge columns and is joined across each slice edge by a second such box, so the cell has nothing above Metal2 (Clock on Metal1, below). Until 2026-12-21 the clock of each slice reached Metal2 on the row y = 2.31 um instead, and ``fendo.join`` laid a Metal3 spine over the whole cell with a Via2 and a Metal2 landing of the minimum area on each slice's node. The LEF wrote the spine as an obstruction and CLK's pin as its Metal1 pads and Metal2 landings (see the probe below).
 
 The slices are routed by the exact model (``tools/route_slice.py``, a CP-SAT model of lclayout's routing graph), recorded by ``tools/route_record.py`` and replayed by every build. The model holds what lclayout's router does not:
 
 - every net is a tree without passing through its own pin, because PathFinder's wormhole through the pin left nets open in most converged slice runs, which lclayout's own LVS then failed;
-- the chain pads and the CLK landing are where the join needs them;
+- the chain pads and the clock's ends (earlier its landing) are where the join needs them;
 - poly stays between y = 0.30 um and 3.48 um and diffusion contacts between 0.63 um and 3.15 um, because a contact further out stretches its diffusion to within 0.21 um of the tie strips (Act.b and pSD.c), and poly further out crosses them;
 - two contacts or two Via1 of one net keep the cut spacing, which lclayout's conflicts only hold between nets (two overlapping contacts became a contact bar shorter than CntB.a1).
 
@@ -189,17 +189,17 @@ lclayout's own router, given the pins and the landing through ``fendo.lclayout_r
      - the same for P
      - feasible after 50 s on 2 workers
 
-``fendo.join`` also fills the gaps under 0.21 um between Metal2 shapes of one net, because lclayout keeps nets apart but not two pads of one net (the clock's landing 0.42 um above its own via gave M2.b in every middle slice), and snaps the joined layers to the 5 nm grid, because lclayout left two Metal2 corners of the first slice 1 nm off it.
+``fendo.join`` also fills the gaps under 0.21 um between Metal2 shapes of one net, because lclayout keeps nets apart but not two pads of one net (the clock's landing 0.42 um above its own via gave M2.b in every middle slice of the spine drawing), and snaps the joined layers to the 5 nm grid, because lclayout left two Metal2 corners of the first slice 1 nm off it.
 
-The joined cell is 78 sites (37.44 um, 141.5 um2), two sites more than the Yosys mapping of the same function on the kit's cells (76 sites), so the area stays on the pending list. In ``signoff run`` of 2026-12-20 it passed drc, lvs, pex, lef, original and abutment, the logic check passed on all 1,536 vectors (512 cases) at tt and ss in 325 s, and both layout faults (P0 and P7 swapped, the select device of EP7 without its chain contact) failed lvs as they must. In Magic's extraction of the CI run of ``1fc117d`` the chain nodes c1 to c6 carry 1.20 fF to 1.22 fF each, c0 0.63 fF and c7 0.29 fF, CLK 7.8 fF, and the wiring of the whole cell 44.19 fF. It has no Liberty yet.
+The joined cell with the spine was 78 sites (37.44 um, 141.5 um2), two sites more than the Yosys mapping of the same function on the kit's cells (76 sites), so the area stays on the pending list. In ``signoff run`` of 2026-12-20 it passed drc, lvs, pex, lef, original and abutment, the logic check passed on all 1,536 vectors (512 cases) at tt and ss in 325 s, and both layout faults (P0 and P7 swapped, the select device of EP7 without its chain contact) failed lvs as they must. In Magic's extraction of the CI run of ``1fc117d`` the chain nodes c1 to c6 carry 1.20 fF to 1.22 fF each, c0 0.63 fF and c7 0.29 fF, CLK 7.8 fF, and the wiring of the whole cell 44.19 fF. It has no Liberty yet.
 
 The first run of ``fendo.probe`` on the joined cell found no access point for P1 in every case that it reached before it was stopped after 11 minutes. All three slices were then routed again with each input pin on a poly contact of its own, clear of other nets' Metal2 and Via1 within 0.30 um across and 0.42 um up or down, as ``dor8_1`` is (the middle slice feasible after 666 s on 3 workers). The first pass of the probe on that drawing stopped no instance at P0 to P7, but found no access point for LA in 49 of the first 60 cases, at about 9 s each, before it was stopped. LA's pad sat 0.36 um from the clock's Metal2 landing that ``fendo.join`` adds in the first slice, which lies outside the graph node that the window sees. The first slice was then routed with other nets' Metal2 and Via1 kept 0.75 um across and 0.63 um up or down from LA's pin (feasible after 360 s on 4 workers), and that drawing passed drc and lvs. A probe pass on it had named no pin after 14 minutes of pin access, against about 3 minutes for ``dor8_1``.
 
-The routings of the three slices were recorded again on 2026-12-21 from runs that repeat, and those of the first and middle slices are committed. Each run of ``tools/route_slice.py`` has one CP-SAT worker, seed 0 and a limit in CP-SAT's deterministic time (``--work``), which counts the solver's work instead of wall seconds. The model makes its variables in the order of the nodes' layers and places rather than in the graph's own order, which follows lclayout's string hashing. The first and middle slices were routed and recorded a second time from graphs written with another string hash seed, and both came out byte for byte the same as the committed files. ``tools/route_record.py`` writes the nets in name order for this, because lclayout lists them in the order of its string hashing. Every slice keeps the options of the earlier runs: each input pin on a poly contact of its own with a window of 0.30 um across and 0.42 um up or down, LA's window of 0.75 um by 0.63 um in the first slice, and Metal2 and Via1 on every row of the graph (``--grid-y 10``). Held to the 0.21 um rows, the first and middle slices have no routing (infeasible after 110 s and 136 s).
+The routings of the three slices were recorded again on 2026-12-21 from runs that repeat, and those of the first and middle slices were committed until the clock moved to Metal1. Each run of ``tools/route_slice.py`` has one CP-SAT worker, seed 0 and a limit in CP-SAT's deterministic time (``--work``), which counts the solver's work instead of wall seconds. The model makes its variables in the order of the nodes' layers and places rather than in the graph's own order, which follows lclayout's string hashing. The first and middle slices were routed and recorded a second time from graphs written with another string hash seed, and both came out byte for byte the same as the committed files. ``tools/route_record.py`` writes the nets in name order for this, because lclayout lists them in the order of its string hashing. Every slice keeps the options of the earlier runs: each input pin on a poly contact of its own with a window of 0.30 um across and 0.42 um up or down, LA's window of 0.75 um by 0.63 um in the first slice, and Metal2 and Via1 on every row of the graph (``--grid-y 10``). Held to the 0.21 um rows, the first and middle slices have no routing (infeasible after 110 s and 136 s).
 
 The routing problem of each slice is written by ``tools/route_graph.py OUT.pkl --cell dpe8_1_first --netlist DECK --tech fendo/tech/sg13g2.py --output-dir DIR --placement-file PLACEMENT``, with the slice's deck from ``python -m fendo.dpe dpe8_1 --slices DIR`` and a copy of its placement, because lclayout writes the placement file back in its own format. ``tools/route_record.py`` takes the same arguments, with ``SOLUTION``, ``GRAPH`` and ``RECORD`` set to the routing, the problem and ``cells/dpe8_1/slices/first.routing.json``. The work in the table is CP-SAT's deterministic time at the first routing found, and the wall time is that of the whole run on one core.
 
-.. list-table:: Slice routing runs of 2026-12-21 (one worker, seed 0), first and middle committed
+.. list-table:: Slice routing runs of 2026-12-21 (one worker, seed 0), first and middle committed until the clock moved to Metal1
    :header-rows: 1
 
    * - Slice
@@ -219,9 +219,9 @@ The routing problem of each slice is written by ``tools/route_graph.py OUT.pkl -
      - 12.6
      - 79 s
 
-With the new first and middle slices and the earlier last slice, ``signoff run`` of 2026-12-21 passed ``dpe8_1`` in drc, lvs, pex, lef, abutment, rebuilt and the logic check, and the fault check passed in all four cases. The probe in rows 2 and 5 at x phase 0 found an access point for all 72 pin placements in one pass (387 s on 2 threads). The full probe of the committed cell on 2026-12-21, in four runs of two rows each on two threads, found an access point for all 2,016 pin placements of the 112 cases in one pass, in 2478 s to 2584 s a run, about 90 s a case against about 40 s with the earlier first and middle slices. The new last slice passed lclayout's LVS, but drc found a GatPoly gap under Gat.b and a Metal1 piece narrower than M1.a in it, and the fault that removes the select contact under the left chain pad no longer failed lvs, because that routing puts the contact at y 1.05 um instead of 0.84 um. The committed last slice is therefore still the one of the earlier runs. Figures dated 2026-12-20 in this section are of the earlier first and middle slices.
+With the new first and middle slices and the earlier last slice, ``signoff run`` of 2026-12-21 passed ``dpe8_1`` in drc, lvs, pex, lef, abutment, rebuilt and the logic check, and the fault check passed in all four cases. The probe in rows 2 and 5 at x phase 0 found an access point for all 72 pin placements in one pass (387 s on 2 threads). The full probe of the committed cell on 2026-12-21, in four runs of two rows each on two threads, found an access point for all 2,016 pin placements of the 112 cases in one pass, in 2478 s to 2584 s a run, about 90 s a case against about 40 s with the earlier first and middle slices. The new last slice passed lclayout's LVS, but drc found a GatPoly gap under Gat.b and a Metal1 piece narrower than M1.a in it, and the fault that removes the select contact under the left chain pad no longer failed lvs, because that routing puts the contact at y 1.05 um instead of 0.84 um. The last slice of the earlier runs was therefore kept until the clock moved to Metal1. Figures dated 2026-12-20 in this section are of the earlier first and middle slices.
 
-The clock was also tried on Metal2 alone across the committed seven-column middle slice, on the same graph and with the options of its committed run except ``--touch``, one worker, seed 0 and a work limit of 900. With ``--strap CLK=Y`` the net holds the whole Metal2 row at Y, and with ``--ends CLK=Y`` it holds the outermost Metal2 nodes of row Y and joins them inside the slice on any layer. CP-SAT proved every case infeasible, so the middle slice of seven columns cannot carry CLK from edge to edge below Metal3 with the pin windows of 0.30 by 0.42 um.
+The clock was also tried on Metal2 alone across the seven-column middle slice of the spine drawing, on the same graph and with the options of its committed run except ``--touch``, one worker, seed 0 and a work limit of 900. With ``--strap CLK=Y`` the net holds the whole Metal2 row at Y, and with ``--ends CLK=Y`` it holds the outermost Metal2 nodes of row Y and joins them inside the slice on any layer. CP-SAT proved every case infeasible, so the middle slice of seven columns cannot carry CLK from edge to edge below Metal3 with the pin windows of 0.30 by 0.42 um.
 
 .. list-table:: Clock across the middle slice below Metal3, runs of 2026-12-21 (one worker, seed 0, work limit 900)
    :header-rows: 1
@@ -239,6 +239,206 @@ The clock was also tried on Metal2 alone across the committed seven-column middl
 With the spine under PIN CLK, the full probe (``python -m fendo.probe dpe8_1 --rows R``, four runs of two rows each on two threads, 2026-12-20) passed rows 0 and 1 in 1903 s, but in row 2 OpenROAD found no valid access pattern (``DRT-0087``, then ``DRT-0085``) in 6 of the 14 cases (x phases 0, 1 and 6 unflipped, 0, 5 and 6 flipped) and in row 5 in 5 cases. Every pin had access points there, but no set of them was clean together. The two failing cases of row 2 at x phase 0 passed with CLK left out of the abstract, and they also passed with CLK's pin on Metal1 and Metal2 alone, on Metal3 alone, or on Metal1 and Metal3. ``fendo.lef`` therefore writes Metal3 as an obstruction even where it belongs to a pin's net, so CLK's pin is its eight Metal1 pads and Metal2 landings. With that abstract every pin of ``dpe8_1`` had access in all 112 cases, in four runs of 28 cases that took 1116 s to 1134 s each on two threads (2026-12-20).
 
 Pin access spent about 40 s on two threads on each placement of the ``dpe8_1`` of 2026-12-20, against about 1.5 s for ``dor8_1``, so the full probe took about 75 minutes on two cores. On the slices recorded again on 2026-12-21 it takes about 90 s a placement (below). A profile of OpenROAD (``perf``) put two thirds of the time in the design-rule checker's setup of polygon corners, which grows with the square of the obstruction's vertex count: 534 on Metal1 and 510 on Metal2 for ``dpe8_1``, against 70 and 56 for ``dor8_1``. Filling the gaps between obstructions that no wire of another net fits in cut two placements from 237 s to 143 s on one thread, and also taking the spine out of the pin to 93 s, which is still too slow for the tests, so the abstract keeps the drawn obstructions. ``make test`` probes ``dpe8_1`` in rows 2 and 5 at x phase 0 only, which are its four orientations and the rows where the earlier abstract failed, and ``signoff/pending`` keeps the row ``probe-cases:dpe8_1``. ``make probe`` runs all 112 cases.
+
+Clock on Metal1
+~~~~~~~~~~~~~~~
+
+In the pe64 block OpenROAD's detailed router left Metal2 spacing violations where a Via2 stacked on its Via1 at a P pin came 0.18 um from the clock's Metal2 landing, and Metal3 violations against the spine (Block document, Runs). The clock is therefore joined on Metal1. Each slice ends CLK on a Metal1 pad at y = 2.31 um in every edge column that meets a neighbour, and ``fendo.join`` joins two slices with a Metal1 box of 0.90 by 0.30 um on that row, as it does the chain. The cell has no Metal2 landing, Via2 or Metal3, and CLK's pin is its Metal1. The middle slice has eight columns, and the first and last slices keep their placements:
+
+.. list-table:: Middle slice, columns 0 to 7
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - pMOS
+     - empty, INVP0, PRE0, KEEP0A, KEEP0B, ZP0, empty, empty
+   * - nMOS
+     - SEL0, empty, empty, empty, INVN0, ZN0, empty, SKIP0
+
+The joined cell is 85 sites (40.80 um, 154.2 um2) against 78 sites with the spine.
+
+Each input pin keeps a clear window for the router's Via1 with a Via2 stacked on it. In the kit's ``sg13g2_tech.lef`` the Metal2 pads of Via1 and Via2 are 0.29 by 0.20 um and 0.29 by 0.21 um, and a stack of the two turned differently reaches 0.145 um from the cut centre each way. The Via1 cut (0.19 um) needs 0.01 um of Metal1 on two sides and 0.05 um on the other two, so its centre can lie 0.045 um off the centre of lclayout's 0.30 um pad, and 0.125 um off across when ``fendo.finish`` widens the pad to 0.46 um. Another net's Metal2 reaches 0.15 um from its node. With Mn.b (0.21 um) another net's Metal2 or Via1 node must therefore be more than 0.045 + 0.145 + 0.21 + 0.15 = 0.55 um from the pin node up or down, and more than 0.55 um across on lclayout's pad or 0.63 um across on the widened pad. The window of 0.30 by 0.42 um of the earlier runs fell short on the rows between 0.42 um and 0.55 um from the pin node, which ``--grid-y 10`` lets Metal2 use, and across a widened pad. The search below used ``--window 590,550``, and the committed routings ``--window 630,550``, which keeps the Metal2 columns 0.60 um across clear. The stacked pads are about 0.08 um2 against Mn.d (0.144 um2), so the router must still extend one along a free track, and the window does not hold room for that.
+
+``tools/route_slice.py`` takes a layer after the row: ``--strap CLK=Y:metal1`` holds every Metal1 node of row Y, and ``--ends CLK=Y:left,right:metal1`` holds the outermost Metal1 nodes of row Y and joins them inside the slice on any layer. Several rows given as ``Y1/Y2/...`` let the model pick one, so a single infeasible run covers all of them, and ALL below stands for the list of every row. The Metal1 rows between the rail bands are y = 0.73, 0.78, 0.99, 1.05, 1.26, 1.47, 1.68, 1.89, 2.10, 2.31, 2.52, 2.55, 2.73, 2.85, 2.94 and 2.95 um (14 of them in the last slice, without 0.73 and 2.85), leaving out the chain's row. ``tools/route_record.py`` keeps the ends, which are leaves of the tree, when given ``ROWS=CLK=2310:metal1``.
+
+Every run below of 2026-12-21 had one worker, seed 0, a work limit of 900, ``--grid-y 10 --first``, the chain pins and ``--inputs P`` (``P,LA`` with ``--pin-window LA=750,630`` in the first slice), on up to four cores at once. The work is CP-SAT's deterministic time at the first routing or at the proof, and the wall time is that of the whole run. A seven-column middle slice gives a cell of 78 sites, an eight-column one 85 sites.
+
+.. list-table:: Clock across the seven-column middle slice of the spine drawing, window 590 by 550
+   :header-rows: 1
+
+   * - Rule
+     - Rows (y, um)
+     - Work
+     - Wall time
+     - Result
+   * - ``--strap CLK=Y:metal1``, one run a row
+     - 0.73, 0.78, 0.99, 1.05, 1.26, 2.52, 2.55, 2.73, 2.85, 2.94, 2.95
+     - 0.0
+     - 4 s to 8 s
+     - infeasible in presolve
+   * - the same
+     - 1.47, 1.68, 1.89, 2.10, 2.31
+     - 13.7 to 14.7
+     - 30 s to 41 s
+     - infeasible
+   * - ``--ends CLK=Y:metal1``, one run a row
+     - 1.26; 1.68; 2.31
+     - 0.0; 16.0; 15.6
+     - 5 s; 43 s; 44 s
+     - infeasible
+   * - the same, one run
+     - all 16
+     - 16.2
+     - 68 s
+     - infeasible
+   * - the same without windows, without the input rules, or without the chain pins
+     - all 16
+     - 16.1 to 16.9
+     - 38 s to 39 s
+     - infeasible
+   * - the left end alone (``:left:metal1``)
+     - all 16
+     - 16.1
+     - 36 s
+     - infeasible
+   * - the right end alone
+     - all 16
+     - 
+     - 
+     - stopped after 85 s, unfinished
+   * - ``--strap CLK=Y`` (Metal2), one run a row
+     - 0.73, 0.78, 0.84, 0.99, 1.05, 1.47, 1.68, 1.89, 2.55, 2.73, 2.85, 2.95, 3.15
+     - 14.2 to 18.7
+     - 44 s to 173 s
+     - infeasible
+   * - ``--ends CLK=Y`` (Metal2), one run
+     - all 19 from 0.63 to 3.15
+     - 44.5
+     - 396 s
+     - infeasible
+   * - ``--touch CLK=2310`` (the spine drawing)
+     - 2.31
+     - 31.5
+     - 213 s
+     - feasible
+
+The full Metal1 row never routes, not even in the last slice. The clock's left end fails on its own because the pMOS edge column holds NP's diffusion, which has to leave that column on Metal1 across the clock's rows. The other orders therefore move the pMOS row off the left edge, or move the output inverter, precharge and keeper pair to other columns:
+
+.. list-table:: Other middle orders, ``--ends CLK=ALL:metal1`` with all 16 rows unless stated, window 590 by 550
+   :header-rows: 1
+
+   * - Order (pMOS over nMOS, from column 0)
+     - Work
+     - Wall time
+     - Result
+   * - gap, INVP, PRE, KEEP0A, KEEP0B, ZP, gap over SEL, gap, gap, INVN, ZN, gap, SKIP
+     - 33.1 (strap: 17.2)
+     - 197 s (strap: 55 s)
+     - infeasible
+   * - gap, gap, INVP, PRE, KEEP0A, KEEP0B, ZP over the same
+     - 16.0 (strap: 16.2)
+     - 41 s (strap: 107 s)
+     - infeasible
+   * - INVP, ZP, gap, KEEP0B, KEEP0A, PRE, gap over the same
+     - 15.6
+     - 37 s
+     - infeasible
+   * - INVP, PRE, KEEP0A, KEEP0B, ZP, gap, gap over SEL, gap, INVN, ZN, gap, gap, SKIP
+     - 16.0
+     - 38 s
+     - infeasible
+   * - gap, INVP, PRE, KEEP0A, KEEP0B, ZP, gap over SEL, gap, INVN, ZN, gap, gap, SKIP
+     - 32.6
+     - 422 s
+     - infeasible
+   * - gap, gap, INVP, PRE, KEEP0A, KEEP0B, ZP over SEL, INVN, ZN, gap, gap, gap, SKIP
+     - 16.5
+     - 37 s
+     - infeasible
+   * - gap, INVP, PRE, KEEP0A, KEEP0B, ZP, gap over SEL, INVN, ZN, gap, gap, gap, SKIP
+     - 231.3
+     - 1045 s
+     - infeasible
+   * - gap, ZP, KEEP0B, KEEP0A, PRE, INVP, gap over SEL, ZN, INVN, gap, gap, gap, SKIP
+     - 16.3
+     - 139 s
+     - infeasible
+   * - eight columns: INVP, PRE, KEEP0A, KEEP0B, ZP, gap, gap, gap over SEL, gap, gap, INVN, ZN, gap, gap, SKIP
+     - 17.8 (strap: 17.8)
+     - 42 s (strap: 46 s)
+     - infeasible
+   * - eight columns: gap, INVP, PRE, KEEP0A, KEEP0B, ZP, gap, gap over the same
+     - 45.0 (strap: 22.4)
+     - 391 s (strap: 78 s)
+     - feasible at y = 2.31 um (strap infeasible)
+   * - eight columns: INVP, PRE, KEEP0A, KEEP0B, ZP, gap, gap, gap over SEL, gap, gap, gap, INVN, ZN, gap, SKIP
+     - 17.6 (strap: 17.8)
+     - 48 s (strap: 62 s)
+     - infeasible
+   * - eight columns: gap, INVP, PRE, KEEP0A, KEEP0B, ZP, gap, gap over the same (committed)
+     - 46.5 (strap: 45.3)
+     - 248 s (strap: 228 s)
+     - feasible at y = 2.31 um (strap infeasible)
+
+No seven-column order routes, so the middle slice gained its eighth column. The first and last slices were then routed with the clock's end on the same row:
+
+.. list-table:: Clock ends at y = 2.31 um, runs of 2026-12-21
+   :header-rows: 1
+
+   * - Slice
+     - Options beyond the common ones
+     - Work
+     - Wall time
+     - Result
+   * - last
+     - ``--strap CLK=ALL:metal1`` (14 rows), with and without windows and input rules
+     - 12.3 to 12.4
+     - 21 s to 36 s
+     - infeasible
+   * - last
+     - ``--ends CLK=ALL:left:metal1`` (14 rows)
+     - 11.3
+     - 20 s
+     - feasible at y = 2.31 um
+   * - last
+     - ``--ends CLK=2310:left:metal1``, window 590 by 550
+     - 12.2
+     - 19 s
+     - feasible
+   * - first
+     - ``--ends CLK=2310:right:metal1``, window 590 by 550
+     - 30.7
+     - 149 s
+     - feasible
+   * - middle, eight columns (committed order)
+     - ``--ends CLK=2310:metal1``, window 630 by 550
+     - 255.4
+     - 1197 s
+     - feasible, committed
+   * - middle, eight columns (the other feasible order)
+     - the same
+     - 57.5
+     - 288 s
+     - infeasible
+   * - middle, eight columns (committed order)
+     - ``--ends CLK=ALL:metal1``, window 630 by 550
+     - 
+     - 
+     - stopped after 753 s once the run above had a routing
+   * - first
+     - ``--ends CLK=2310:right:metal1``, window 630 by 550
+     - 28.5
+     - 123 s
+     - feasible, committed
+   * - last
+     - ``--ends CLK=2310:left:metal1``, window 630 by 550
+     - 12.3
+     - 26 s
+     - feasible, committed
+
+The three committed routings passed lclayout's LVS when recorded. The joined last slice first failed M1.b where two DYN pads met corner to corner 0.12 um apart, which the closing in ``fendo.join`` does not bridge, so ``fendo.join`` now joins such corners with a box that reaches M1.a past them. ``signoff run signoff/fendo.toml --only drc,lvs,lef,abutment`` of 2026-12-21 then passed, and ``--only pex,logic,faults,rebuilt`` passed as well, the logic check on all vectors of ``dpe8_1`` at tt and ss in 197 s and both layout faults of ``dpe8_1`` failing lvs as they must. The last slice now comes from a run that repeats, like the other two.
+
+A check of the finished cell placed the stacked pad (0.29 um each way) at every 5 nm spot of each input pin where a Via1 fits within 0.085 um across and 0.045 um up or down of the pin node. Every such pad keeps at least 0.295 um from other Metal2 on P1 to P7 and LA, and 0.30 um on P0. Over the whole pin as ``fendo.finish`` stretches it (0.46 by 0.67 um to 0.74 um), a pad at the pin's far end comes 0.10 um from other Metal2 on P1 to P6 and 0.19 um on P7, and P0's pin is 2.10 um of its own Metal1 wiring, so the window does not clear every access point of the stretched pins. The route trial and the block were not run on this drawing.
 
 Pins
 ----

@@ -14,15 +14,14 @@ TEMPLATES = Path(__file__).resolve().parent / "templates"
 BITS = {"dpe8_1": 8, "dpe4_1": 4}
 SLICES = ("first", "middle", "last")
 
-# slice joins: each chain node's pad sits on this row at the slice's edge column, so two slices
-# join with one straight Metal1 piece; the clock of every slice reaches Metal2 on the spine's row,
-# where a Metal3 spine over the whole cell picks it up, because no Metal2 row stays free of the
-# other nets across a slice
+# slice joins: the chain node and the clock each hold a Metal1 pad in the slice's edge column, the
+# chain on CHAIN_Y and the clock on CLOCK_Y, so two slices join with straight Metal1 pieces and the
+# cell needs no metal above Metal2
 GATE_PITCH = 600
 PAD = 300
 CHAIN_Y = 840
+CLOCK_Y = 2310
 CHAIN_REACH = GATE_PITCH // 2 + PAD // 2
-SPINE_Y = 2310
 
 SIZES = ("chain_w", "precharge_w", "keeper_w", "keeper_l", "keeper_stack", "out_n_w", "out_p_w", "inv_n_w", "inv_p_w")
 KINDS = {"chain_w": "nmos", "precharge_w": "pmos", "keeper_w": "pmos", "out_n_w": "nmos", "out_p_w": "pmos",
@@ -78,14 +77,17 @@ def ports(cell):
 
 
 def rules(part, columns):
-    """Routing rules of one slice for lclayout's router: chain pads at the edges and the CLK strap."""
+    """Routing rules of one slice for lclayout's router: chain pads and clock ends at the edges."""
     width = (columns + 1) * GATE_PITCH
     pins = {}
+    sides = []
     if part != "first":
         pins["CL"] = [GATE_PITCH // 2, CHAIN_Y]
+        sides.append("left")
     if part != "last":
         pins["CR"] = [width - GATE_PITCH // 2, CHAIN_Y]
-    return {"pins": pins, "touch": {"CLK": SPINE_Y}}
+        sides.append("right")
+    return {"pins": pins, "ends": {"CLK": {"layer": "metal1", "y": CLOCK_Y, "sides": sides}}}
 
 
 def columns(placement):

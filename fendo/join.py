@@ -6,11 +6,11 @@ import klayout.db as db
 
 from fendo import dpe
 from fendo.finish import FinishError, grow_to_area, labels, read_raw, region
-from fendo.nets import NetError, Nets
+from fendo.nets import Nets
 from fendo.render import RenderError
 from fendo.tech import kit
 from fendo.tech.layers import (
-    ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL3, PR_BOUNDARY, VIA1, VIA2, nm,
+    ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, PR_BOUNDARY, VIA1, nm,
 )
 
 DRAWN = (ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2)
@@ -31,25 +31,19 @@ def read_slice(path, name):
     return layout, top, outline.bbox()
 
 
-def landing(layout, cell, spots):
-    """The leftmost node of the clock's Metal2 on the spine's row, where a Via2 can land."""
-    if "CLK" not in spots:
-        raise JoinError("no CLK label")
-    try:
-        nets = Nets(layout, cell)
-        metal2 = nets.metal2(nets.net_at(spots["CLK"]))
-    except NetError as error:
-        raise JoinError(f"CLK: {error}") from None
-    xs = sorted(x for x in range(0, metal2.bbox().right + 1, dpe.GATE_PITCH // 2)
-                if metal2.interacting(db.Region(db.Box(x - 1, dpe.SPINE_Y - 1, x + 1, dpe.SPINE_Y + 1))).count())
-    if not xs:
-        raise JoinError(f"the clock has no Metal2 on the spine's row at y {dpe.SPINE_Y} nm")
-    return xs[0]
+def nearest(first, second):
+    """The nearest points of two axis-parallel edges."""
+    def clamp(point, edge):
+        return db.Point(min(max(point.x, min(edge.p1.x, edge.p2.x)), max(edge.p1.x, edge.p2.x)),
+                        min(max(point.y, min(edge.p1.y, edge.p2.y)), max(edge.p1.y, edge.p2.y)))
+    pairs = [(point, clamp(point, second)) for point in (first.p1, first.p2)]
+    pairs += [(clamp(point, first), point) for point in (second.p1, second.p2)]
+    return min(pairs, key=lambda pair: pair[0].sq_distance(pair[1]))
 
 
-def close_gaps(drawn, layer, space, grid):
+def close_gaps(drawn, layer, space, width, grid):
     """Metal of each net with its gaps and notches under the spacing filled. lclayout keeps nets
-    apart but not two pads of one net, such as a landing above a via on the same column."""
+    apart but not two pads of one net, such as two vias of one net a row apart."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("nets")
@@ -63,7 +57,16 @@ def close_gaps(drawn, layer, space, grid):
         metal = probe(net)
         if metal.is_empty():
             continue
-        closed += metal.sized(half).sized(-half)
+        shut = metal.sized(half).sized(-half)
+        closed += shut
+        # two pads of one net that meet only corner to corner stay apart after the closing, so a
+        # box reaching the minimum width past their nearest points joins them; a narrower box
+        # leaves steps that fail the width rule diagonally, and this one stays within the
+        # spacing of the two pads
+        for pair in (shut + metal).merged().space_check(space, False, db.Metrics.Euclidian).each():
+            first, second = nearest(pair.first, pair.second)
+            closed.insert(db.Box(min(first.x, second.x) - width, min(first.y, second.y) - width,
+                                 max(first.x, second.x) + width, max(first.y, second.y) + width))
     return (closed + drawn[layer]).merged()
 
 
@@ -81,27 +84,19 @@ def port_name(label, bit, part):
 
 
 def join(cell, slices, out_gds):
-    """Places the slices side by side, joins each chain node with a straight piece of Metal1, joins
-    the clock of every slice with a Metal3 spine, and names the pins by bit."""
+    """Places the slices side by side, joins each chain node and the clock across every slice edge
+    with a straight piece of Metal1, and names the pins by bit."""
     if cell not in dpe.BITS:
         raise JoinError(f"{cell} is not drawn in slices")
     parts = dpe.parts(cell)
     rules = kit.rules()
-    via = nm(rules["Vn_a"])
     grid = nm(rules["grid"])
-    # the landing holds the Via2 with its end cap all round and the minimum Metal2 area, and stays
-    # inside the room that lclayout keeps around a node of the clock
-    landing_height = via + 2 * nm(rules["Vn_c1"]) + 2 * grid
-    step = 2 * grid
-    landing_width = max(landing_height, -(-round(rules["Mn_d"] * 1e6) // landing_height // step) * step)
-    spine_half = max(nm(rules["Mn_a"]), via + 2 * nm(rules["Mn_c"])) // 2
 
     out = db.Layout()
     out.dbu = 0.001
     top = out.create_cell(cell)
-    drawn = {spec: db.Region() for spec in DRAWN + (VIA2, METAL3)}
+    drawn = {spec: db.Region() for spec in DRAWN}
     names = {}
-    landings = []
     x = 0
     for bit, part in enumerate(parts):
         name = dpe.slice_name(cell, part)
@@ -112,8 +107,6 @@ def join(cell, slices, out_gds):
         for spec in DRAWN:
             drawn[spec] += region(layout, slice_top, spec).transformed(shift)
         texts = labels(layout, slice_top, METAL1_TEXT)
-        spots = dict(texts)
-        landings.append(x - outline.left + landing(layout, slice_top, spots))
         for label, position in texts:
             port = port_name(label, bit, part)
             if port is None:
@@ -123,25 +116,17 @@ def join(cell, slices, out_gds):
             names[port] = shift * db.Point(position.x, position.y)
         if bit:
             reach = dpe.CHAIN_REACH - dpe.PAD // 2
-            for end in (x - reach, x + reach):
-                spot = db.Region(db.Box(end - 1, dpe.CHAIN_Y - 1, end + 1, dpe.CHAIN_Y + 1))
-                if not drawn[METAL1].interacting(spot).count():
-                    raise JoinError(f"no chain pad at x {end} nm between slices {bit - 1} and {bit}")
-            drawn[METAL1].insert(db.Box(x - dpe.CHAIN_REACH, dpe.CHAIN_Y - dpe.PAD // 2,
-                                        x + dpe.CHAIN_REACH, dpe.CHAIN_Y + dpe.PAD // 2))
+            for y, what in ((dpe.CHAIN_Y, "chain pad"), (dpe.CLOCK_Y, "clock pad")):
+                for end in (x - reach, x + reach):
+                    spot = db.Region(db.Box(end - 1, y - 1, end + 1, y + 1))
+                    if not drawn[METAL1].interacting(spot).count():
+                        raise JoinError(f"no {what} at x {end} nm between slices {bit - 1} and {bit}")
+                drawn[METAL1].insert(db.Box(x - dpe.CHAIN_REACH, y - dpe.PAD // 2, x + dpe.CHAIN_REACH, y + dpe.PAD // 2))
         x += outline.width()
         height = outline.height()
 
-    # clock spine on Metal3, with a Via2 on each slice's landing
-    for spot in landings:
-        drawn[METAL2].insert(db.Box(spot - landing_width // 2, dpe.SPINE_Y - landing_height // 2,
-                                    spot + landing_width // 2, dpe.SPINE_Y + landing_height // 2))
-        drawn[VIA2].insert(db.Box(spot - via // 2, dpe.SPINE_Y - via // 2, spot + via // 2, dpe.SPINE_Y + via // 2))
-    end = via // 2 + nm(rules["Vn_c1"])
-    drawn[METAL3].insert(db.Box(landings[0] - end, dpe.SPINE_Y - spine_half, landings[-1] + end, dpe.SPINE_Y + spine_half))
-
-    drawn[METAL1] = close_gaps(drawn, METAL1, nm(rules["M1_b"]), grid)
-    drawn[METAL2] = close_gaps(drawn, METAL2, nm(rules["Mn_b"]), grid)
+    drawn[METAL1] = close_gaps(drawn, METAL1, nm(rules["M1_b"]), nm(rules["M1_a"]), grid)
+    drawn[METAL2] = close_gaps(drawn, METAL2, nm(rules["Mn_b"]), nm(rules["Mn_a"]), grid)
     try:
         drawn[METAL2] = grow_to_area(drawn[METAL2], round(rules["Mn_d"] * 1e6), nm(rules["Mn_b"]), grid)
     except FinishError as error:

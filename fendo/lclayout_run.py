@@ -96,13 +96,14 @@ PIN_WEIGHT = 10**7
 
 def ruled(route, rules):
     """lclayout's router under the slice rules: every I/O net reaches its pin once, a net given
-    in pins has its pin on exactly that Metal1 node, and a touch net reaches at least one Metal2
-    node of its row."""
-    unknown = set(rules) - {"pins", "touch"}
+    in pins has its pin on exactly that Metal1 node, a touch net reaches at least one Metal2
+    node of its row, and an ends net reaches the outermost node of its row on the sides given."""
+    unknown = set(rules) - {"pins", "touch", "ends"}
     if unknown:
         raise RuntimeError(f"unknown routing rules {sorted(unknown)}")
     pins = {net: tuple(place) for net, place in rules.get("pins", {}).items()}
     touch = rules.get("touch", {})
+    ends = rules.get("ends", {})
 
     def route_ruled(self, graph, signals, reserved_nodes=None, node_conflict=None, *args, **kwargs):
         if len(signals) <= 2:
@@ -131,8 +132,20 @@ def ruled(route, rules):
             signals[net].append(terminal)
             landings[net] = terminal
 
+        added = []
+        for net, end in ends.items():
+            row = [node for node in graph if node[0] == end["layer"] and node[1][1] == end["y"]]
+            if not row:
+                raise RuntimeError(f"no {end['layer']} row at y {end['y']} for {net} to end on")
+            picks = {"left": min(row, key=lambda node: node[1][0]), "right": max(row, key=lambda node: node[1][0])}
+            for side in end["sides"]:
+                terminal = ("virtual", net, "end", side)
+                graph.add_edge(terminal, picks[side], weight=PIN_WEIGHT)
+                signals[net].append(terminal)
+                added.append((net, terminal))
+
         trees = route(self, graph, signals, reserved_nodes, node_conflict, *args, **kwargs)
-        for net, terminal in landings.items():
+        for net, terminal in list(landings.items()) + added:
             trees[net] = nx.Graph(trees[net])
             trees[net].remove_node(terminal)
         return trees

@@ -56,6 +56,13 @@ def test_chain_pads_sit_at_the_slice_edges():
     assert "CL" not in dpe.rules("first", 8)["pins"] and "CR" not in dpe.rules("last", 4)["pins"]
 
 
+def test_the_clock_ends_on_its_row_at_every_slice_edge_that_meets_a_neighbour():
+    ends = {part: dpe.rules(part, 6)["ends"]["CLK"] for part in dpe.SLICES}
+    assert {end["layer"] for end in ends.values()} == {"metal1"}
+    assert {end["y"] for end in ends.values()} == {dpe.CLOCK_Y}
+    assert [ends[part]["sides"] for part in dpe.SLICES] == [["right"], ["left", "right"], ["left"]]
+
+
 def test_device_wider_than_the_row_fails():
     with pytest.raises(RenderError, match="out_p_w"):
         dpe.render("dpe8_1", "schematic", dict(SIZE, out_p_w=0.95), WIDTHS)
@@ -99,7 +106,7 @@ def test_committed_sizing_reads():
 def test_slice_columns_come_from_the_committed_placements():
     columns = {part: dpe.columns(dpe.ROOT / "cells" / "dpe8_1" / "slices" / f"{part}.placement.json")
                for part in dpe.SLICES}
-    assert columns == {"first": 8, "middle": 7, "last": 4}
+    assert columns == {"first": 8, "middle": 8, "last": 4}
 
 
 def test_garbled_placement_fails(tmp_path):

@@ -137,6 +137,36 @@ def test_a_fixed_pin_keeps_one_pin_edge_and_a_touch_net_reaches_its_row():
     assert ("metal2", (600, 1200)) in trees["A0"] and ("virtual", "A0", "landing") not in trees["A0"]
 
 
+def test_an_ends_net_reaches_the_outermost_node_of_its_row():
+    seen = {}
+
+    def route(self, routing, signals, reserved, conflict, *rest):
+        seen["ends"] = {terminal[3]: sorted(other[1] for other in routing[terminal])
+                        for terminal in signals["A0"] if terminal[2:3] == ("end",)}
+        tree = nx.Graph()
+        nx.add_path(tree, [signals["A0"][0], ("poly", (300, 900)), ("poly_contact", (300, 1200)),
+                           ("metal1", (300, 1200)), ("metal1", (600, 1200)), ("metal1", (900, 1200)),
+                           ("virtual", "A0", "end", "right")])
+        tree.add_edge(("metal1", (300, 1200)), ("virtual", "A0", "end", "left"))
+        return {"A0": tree, "VDD": nx.Graph(), "VSS": nx.Graph()}
+
+    routing, signals = ruled_graph()
+    signals.update({"VDD": [], "VSS": []})
+    rules = {"ends": {"A0": {"layer": "metal1", "y": 1200, "sides": ["left", "right"]}}}
+    trees = lclayout_run.ruled(route, rules)(None, routing, signals, {}, {})
+    assert seen["ends"] == {"left": [(300, 1200)], "right": [(900, 1200)]}
+    assert ("metal1", (900, 1200)) in trees["A0"]
+    assert not [node for node in trees["A0"] if node[2:3] == ("end",)]
+
+
+def test_an_ends_row_that_is_not_drawn_fails():
+    routing, signals = ruled_graph()
+    signals.update({"VDD": [], "VSS": []})
+    rules = {"ends": {"A0": {"layer": "metal1", "y": 2100, "sides": ["left"]}}}
+    with pytest.raises(RuntimeError, match="no metal1 row"):
+        lclayout_run.ruled(lambda *args: {}, rules)(None, routing, signals, {}, {})
+
+
 def test_a_pin_that_cannot_sit_at_its_place_fails():
     routing, signals = ruled_graph()
     signals.update({"VDD": [], "VSS": []})

@@ -6,7 +6,7 @@ MACRO dpe8_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dpe8_1 0 0 ;
-  SIZE 37.44 BY 3.78 ;
+  SIZE 40.8 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN P0
@@ -16,13 +16,12 @@ MACRO dpe8_1
       ANTENNAGATEAREA 0.2158 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.77 1.32 2 1.76 ;
-        RECT 2 1.32 2.07 1.62 ;
-        RECT 1.24 1.6 1.4 1.97 ;
-        RECT 1.4 1.6 1.77 1.76 ;
-        RECT 0.27 1.74 0.57 1.81 ;
-        RECT 0.27 1.81 0.57 2.04 ;
-        RECT 0.57 1.81 1.24 1.97 ;
+        RECT 1.95 1.32 2.25 1.62 ;
+        RECT 1.12 1.39 1.95 1.55 ;
+        RECT 1.12 1.55 1.28 1.97 ;
+        RECT 0.15 1.74 0.45 1.81 ;
+        RECT 0.15 1.81 0.45 2.04 ;
+        RECT 0.45 1.81 1.12 1.97 ;
     END
   END P0
   PIN P1
@@ -32,7 +31,7 @@ MACRO dpe8_1
       ANTENNAGATEAREA 0.2158 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.69 1.59 8.15 2.29 ;
+        RECT 7.57 1.59 8.03 2.29 ;
     END
   END P1
   PIN P2
@@ -42,7 +41,7 @@ MACRO dpe8_1
       ANTENNAGATEAREA 0.2158 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 12.49 1.59 12.95 2.29 ;
+        RECT 12.97 1.59 13.43 2.29 ;
     END
   END P2
   PIN P3
@@ -52,7 +51,7 @@ MACRO dpe8_1
       ANTENNAGATEAREA 0.2158 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 17.29 1.59 17.75 2.29 ;
+        RECT 18.37 1.59 18.83 2.29 ;
     END
   END P3
   PIN P4
@@ -62,7 +61,7 @@ MACRO dpe8_1
       ANTENNAGATEAREA 0.2158 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 22.09 1.59 22.55 2.29 ;
+        RECT 23.77 1.59 24.23 2.29 ;
     END
   END P4
   PIN P5
@@ -72,7 +71,7 @@ MACRO dpe8_1
       ANTENNAGATEAREA 0.2158 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 26.89 1.59 27.35 2.29 ;
+        RECT 29.17 1.59 29.63 2.29 ;
     END
   END P5
   PIN P6
@@ -82,7 +81,7 @@ MACRO dpe8_1
       ANTENNAGATEAREA 0.2158 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 31.69 1.59 32.15 2.29 ;
+        RECT 34.57 1.59 35.03 2.29 ;
     END
   END P6
   PIN P7
@@ -92,7 +91,7 @@ MACRO dpe8_1
       ANTENNAGATEAREA 0.0858 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 34.39 1.17 34.85 1.77 ;
+        RECT 37.87 1.17 38.33 1.84 ;
     END
   END P7
   PIN LA
@@ -102,7 +101,7 @@ MACRO dpe8_1
       ANTENNAGATEAREA 0.0858 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.09 1.06 4.55 1.84 ;
+        RECT 4.87 2.64 5.33 3.38 ;
     END
   END LA
   PIN CLK
@@ -112,33 +111,118 @@ MACRO dpe8_1
       ANTENNAGATEAREA 0.6058 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.57 1.32 3.64 2.04 ;
-        RECT 3.64 1.32 3.87 2.18 ;
-        RECT 7.17 1.74 7.47 2.04 ;
-        RECT 11.97 1.74 12.27 2.04 ;
-        RECT 16.77 1.74 17.07 2.04 ;
-        RECT 21.57 1.74 21.87 2.04 ;
-        RECT 26.37 1.74 26.67 2.04 ;
-        RECT 31.17 1.74 31.47 2.04 ;
-        RECT 34.47 1.95 34.77 2.67 ;
-        RECT 3.87 2.02 4.1 2.16 ;
-        RECT 3.87 2.16 4.17 2.46 ;
-        RECT 34.77 2.16 35.07 2.46 ;
+        RECT 7.05 1.11 7.35 1.41 ;
+        RECT 12.45 1.11 12.75 1.41 ;
+        RECT 17.85 1.11 18.15 1.41 ;
+        RECT 23.25 1.11 23.55 1.41 ;
+        RECT 28.65 1.11 28.95 1.41 ;
+        RECT 34.05 1.11 34.35 1.41 ;
+        RECT 3.45 1.74 3.75 1.97 ;
+        RECT 3.75 1.81 4.12 1.97 ;
+        RECT 4.12 1.81 4.28 2.18 ;
+        RECT 3.45 1.97 3.75 2.04 ;
+        RECT 4.28 2.02 4.42 2.18 ;
+        RECT 4.42 2.02 4.58 2.23 ;
+        RECT 38.02 2.02 38.18 2.16 ;
+        RECT 4.95 2.16 6.15 2.46 ;
+        RECT 9.45 2.16 9.75 2.23 ;
+        RECT 10.35 2.16 11.55 2.46 ;
+        RECT 14.85 2.16 15.15 2.23 ;
+        RECT 15.75 2.16 16.95 2.46 ;
+        RECT 20.25 2.16 20.55 2.23 ;
+        RECT 21.15 2.16 22.35 2.46 ;
+        RECT 25.65 2.16 25.95 2.23 ;
+        RECT 26.55 2.16 27.75 2.46 ;
+        RECT 31.05 2.16 31.35 2.23 ;
+        RECT 31.95 2.16 33.15 2.46 ;
+        RECT 36.45 2.16 36.75 2.23 ;
+        RECT 37.35 2.16 38.25 2.46 ;
+        RECT 4.42 2.23 4.95 2.39 ;
+        RECT 9.45 2.23 10.35 2.39 ;
+        RECT 14.85 2.23 15.75 2.39 ;
+        RECT 20.25 2.23 21.15 2.39 ;
+        RECT 25.65 2.23 26.55 2.39 ;
+        RECT 31.05 2.23 31.95 2.39 ;
+        RECT 36.45 2.23 37.35 2.39 ;
+        RECT 9.45 2.39 9.75 2.46 ;
+        RECT 14.85 2.39 15.15 2.46 ;
+        RECT 20.25 2.39 20.55 2.46 ;
+        RECT 25.65 2.39 25.95 2.46 ;
+        RECT 31.05 2.39 31.35 2.46 ;
+        RECT 36.45 2.39 36.75 2.46 ;
       LAYER Metal2 ;
-        RECT 7.17 1.74 7.47 2.16 ;
-        RECT 11.97 1.74 12.27 2.16 ;
-        RECT 16.77 1.74 17.07 2.16 ;
-        RECT 21.57 1.74 21.87 2.16 ;
-        RECT 26.37 1.74 26.67 2.16 ;
-        RECT 31.17 1.74 31.47 2.16 ;
-        RECT 3.78 2.16 4.26 2.46 ;
-        RECT 7.08 2.16 7.56 2.46 ;
-        RECT 11.88 2.16 12.36 2.46 ;
-        RECT 16.68 2.16 17.16 2.46 ;
-        RECT 21.48 2.16 21.96 2.46 ;
-        RECT 26.28 2.16 26.76 2.46 ;
-        RECT 31.08 2.16 31.56 2.46 ;
-        RECT 34.68 2.16 35.16 2.46 ;
+        RECT 7.05 1.11 7.35 1.41 ;
+        RECT 12.45 1.11 12.75 1.41 ;
+        RECT 17.85 1.11 18.15 1.41 ;
+        RECT 23.25 1.11 23.55 1.41 ;
+        RECT 28.65 1.11 28.95 1.41 ;
+        RECT 34.05 1.11 34.35 1.41 ;
+        RECT 6.5 1.16 7.05 1.36 ;
+        RECT 11.9 1.16 12.45 1.36 ;
+        RECT 17.3 1.16 17.85 1.36 ;
+        RECT 22.7 1.16 23.25 1.36 ;
+        RECT 28.1 1.16 28.65 1.36 ;
+        RECT 33.5 1.16 34.05 1.36 ;
+        RECT 6.5 1.36 6.7 2.45 ;
+        RECT 11.9 1.36 12.1 2.45 ;
+        RECT 17.3 1.36 17.5 2.45 ;
+        RECT 22.7 1.36 22.9 2.45 ;
+        RECT 28.1 1.36 28.3 2.45 ;
+        RECT 33.5 1.36 33.7 2.45 ;
+        RECT 5.85 2.16 6.15 2.21 ;
+        RECT 9.45 2.16 9.75 2.46 ;
+        RECT 11.25 2.16 11.55 2.21 ;
+        RECT 14.85 2.16 15.15 2.46 ;
+        RECT 16.65 2.16 16.95 2.21 ;
+        RECT 20.25 2.16 20.55 2.46 ;
+        RECT 22.05 2.16 22.35 2.21 ;
+        RECT 25.65 2.16 25.95 2.46 ;
+        RECT 27.45 2.16 27.75 2.21 ;
+        RECT 31.05 2.16 31.35 2.46 ;
+        RECT 32.85 2.16 33.15 2.21 ;
+        RECT 36.45 2.16 36.75 2.46 ;
+        RECT 5.85 2.21 6.5 2.41 ;
+        RECT 8.9 2.21 9.45 2.41 ;
+        RECT 11.25 2.21 11.9 2.41 ;
+        RECT 14.3 2.21 14.85 2.41 ;
+        RECT 16.65 2.21 17.3 2.41 ;
+        RECT 19.7 2.21 20.25 2.41 ;
+        RECT 22.05 2.21 22.7 2.41 ;
+        RECT 25.1 2.21 25.65 2.41 ;
+        RECT 27.45 2.21 28.1 2.41 ;
+        RECT 30.5 2.21 31.05 2.41 ;
+        RECT 32.85 2.21 33.5 2.41 ;
+        RECT 35.9 2.21 36.45 2.41 ;
+        RECT 5.85 2.41 6.15 2.46 ;
+        RECT 8.9 2.41 9.1 2.65 ;
+        RECT 11.25 2.41 11.55 2.46 ;
+        RECT 14.3 2.41 14.5 2.65 ;
+        RECT 16.65 2.41 16.95 2.46 ;
+        RECT 19.7 2.41 19.9 2.65 ;
+        RECT 22.05 2.41 22.35 2.46 ;
+        RECT 25.1 2.41 25.3 2.65 ;
+        RECT 27.45 2.41 27.75 2.46 ;
+        RECT 30.5 2.41 30.7 2.65 ;
+        RECT 32.85 2.41 33.15 2.46 ;
+        RECT 35.9 2.41 36.1 2.65 ;
+        RECT 6.7 2.42 7.9 2.45 ;
+        RECT 12.1 2.42 13.3 2.45 ;
+        RECT 17.5 2.42 18.7 2.45 ;
+        RECT 22.9 2.42 24.1 2.45 ;
+        RECT 28.3 2.42 29.5 2.45 ;
+        RECT 33.7 2.42 34.9 2.45 ;
+        RECT 6.5 2.45 7.7 2.62 ;
+        RECT 7.7 2.45 8.9 2.65 ;
+        RECT 11.9 2.45 13.1 2.62 ;
+        RECT 13.1 2.45 14.3 2.65 ;
+        RECT 17.3 2.45 18.5 2.62 ;
+        RECT 18.5 2.45 19.7 2.65 ;
+        RECT 22.7 2.45 23.9 2.62 ;
+        RECT 23.9 2.45 25.1 2.65 ;
+        RECT 28.1 2.45 29.3 2.62 ;
+        RECT 29.3 2.45 30.5 2.65 ;
+        RECT 33.5 2.45 34.7 2.62 ;
+        RECT 34.7 2.45 35.9 2.65 ;
     END
   END CLK
   PIN EP0
@@ -147,145 +231,183 @@ MACRO dpe8_1
     ANTENNADIFFAREA 0.5197 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.47 0.63 1.77 0.99 ;
-        RECT 2.97 1.74 3.27 2.04 ;
-        RECT 1.47 2.4 1.77 3 ;
+        RECT 1.35 0.58 1.65 0.93 ;
+        RECT 2.85 1.74 3.15 2.04 ;
+        RECT 1.65 2.16 1.95 2.46 ;
+        RECT 1.35 2.4 1.65 2.7 ;
+        RECT 1.65 2.46 1.88 2.63 ;
       LAYER Metal2 ;
-        RECT 1.47 0.69 1.77 0.99 ;
-        RECT 1.52 0.99 1.72 2.21 ;
-        RECT 2.97 1.74 3.27 2.41 ;
-        RECT 3.27 2 3.52 2.41 ;
-        RECT 1.52 2.21 2.32 2.4 ;
-        RECT 1.47 2.4 2.12 2.41 ;
-        RECT 2.12 2.4 2.32 2.42 ;
-        RECT 1.47 2.41 1.77 2.7 ;
-        RECT 2.97 2.41 3.22 2.62 ;
-        RECT 2.12 2.42 2.97 2.62 ;
+        RECT 1.35 0.63 1.65 0.93 ;
+        RECT 1.1 0.68 1.35 0.93 ;
+        RECT 1.1 0.93 1.3 2.2 ;
+        RECT 2.85 1.74 3.15 2.04 ;
+        RECT 1.3 2 2.3 2.2 ;
+        RECT 2.3 2 2.5 2.42 ;
+        RECT 2.9 2.04 3.1 2.62 ;
+        RECT 1.1 2.2 1.65 2.41 ;
+        RECT 1.65 2.2 1.95 2.46 ;
+        RECT 2.3 2.42 2.9 2.62 ;
     END
   END EP0
   PIN EP1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5377 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5197 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.67 0.69 8.97 0.99 ;
-        RECT 8.74 0.99 8.9 2.47 ;
-        RECT 8.44 1.81 8.74 2.18 ;
-        RECT 7.54 2.47 8.67 2.58 ;
-        RECT 8.67 2.47 8.9 2.79 ;
-        RECT 7.47 2.58 8.67 2.63 ;
-        RECT 7.47 2.63 7.77 2.88 ;
-        RECT 8.67 2.79 8.97 3.09 ;
+        RECT 9.15 0.63 9.45 0.93 ;
+        RECT 9.22 0.93 9.38 1.39 ;
+        RECT 8.92 1.18 9.22 1.55 ;
+        RECT 8.32 1.39 8.92 1.53 ;
+        RECT 9.22 1.39 9.45 1.55 ;
+        RECT 9.45 1.39 9.68 1.53 ;
+        RECT 8.25 1.53 8.92 1.55 ;
+        RECT 9.45 1.53 9.75 1.83 ;
+        RECT 8.25 1.55 8.55 1.83 ;
+        RECT 10.12 2.77 10.35 3.02 ;
+        RECT 10.35 2.77 10.58 3.1 ;
+        RECT 9.15 2.79 9.45 2.86 ;
+        RECT 10.58 2.8 10.65 3.1 ;
+        RECT 9.15 2.86 10.12 3.02 ;
+        RECT 9.15 3.02 9.68 3.03 ;
+        RECT 9.15 3.03 9.45 3.09 ;
     END
   END EP1
   PIN EP2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5377 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5197 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 13.47 0.69 13.77 0.99 ;
-        RECT 13.54 0.99 13.7 2.47 ;
-        RECT 13.24 1.81 13.54 2.18 ;
-        RECT 12.34 2.47 13.47 2.58 ;
-        RECT 13.47 2.47 13.7 2.79 ;
-        RECT 12.27 2.58 13.47 2.63 ;
-        RECT 12.27 2.63 12.57 2.88 ;
-        RECT 13.47 2.79 13.77 3.09 ;
+        RECT 14.55 0.63 14.85 0.93 ;
+        RECT 14.62 0.93 14.78 1.39 ;
+        RECT 14.32 1.18 14.62 1.55 ;
+        RECT 13.72 1.39 14.32 1.53 ;
+        RECT 14.62 1.39 14.85 1.55 ;
+        RECT 14.85 1.39 15.08 1.53 ;
+        RECT 13.65 1.53 14.32 1.55 ;
+        RECT 14.85 1.53 15.15 1.83 ;
+        RECT 13.65 1.55 13.95 1.83 ;
+        RECT 15.52 2.77 15.75 3.02 ;
+        RECT 15.75 2.77 15.98 3.1 ;
+        RECT 14.55 2.79 14.85 2.86 ;
+        RECT 15.98 2.8 16.05 3.1 ;
+        RECT 14.55 2.86 15.52 3.02 ;
+        RECT 14.55 3.02 15.08 3.03 ;
+        RECT 14.55 3.03 14.85 3.09 ;
     END
   END EP2
   PIN EP3
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5377 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5197 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 18.27 0.69 18.57 0.99 ;
-        RECT 18.34 0.99 18.5 2.47 ;
-        RECT 18.04 1.81 18.34 2.18 ;
-        RECT 17.14 2.47 18.27 2.58 ;
-        RECT 18.27 2.47 18.5 2.79 ;
-        RECT 17.07 2.58 18.27 2.63 ;
-        RECT 17.07 2.63 17.37 2.88 ;
-        RECT 18.27 2.79 18.57 3.09 ;
+        RECT 19.95 0.63 20.25 0.93 ;
+        RECT 20.02 0.93 20.18 1.39 ;
+        RECT 19.72 1.18 20.02 1.55 ;
+        RECT 19.12 1.39 19.72 1.53 ;
+        RECT 20.02 1.39 20.25 1.55 ;
+        RECT 20.25 1.39 20.48 1.53 ;
+        RECT 19.05 1.53 19.72 1.55 ;
+        RECT 20.25 1.53 20.55 1.83 ;
+        RECT 19.05 1.55 19.35 1.83 ;
+        RECT 20.92 2.77 21.15 3.02 ;
+        RECT 21.15 2.77 21.38 3.1 ;
+        RECT 19.95 2.79 20.25 2.86 ;
+        RECT 21.38 2.8 21.45 3.1 ;
+        RECT 19.95 2.86 20.92 3.02 ;
+        RECT 19.95 3.02 20.48 3.03 ;
+        RECT 19.95 3.03 20.25 3.09 ;
     END
   END EP3
   PIN EP4
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5377 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5197 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 23.07 0.69 23.37 0.99 ;
-        RECT 23.14 0.99 23.3 2.47 ;
-        RECT 22.84 1.81 23.14 2.18 ;
-        RECT 21.94 2.47 23.07 2.58 ;
-        RECT 23.07 2.47 23.3 2.79 ;
-        RECT 21.87 2.58 23.07 2.63 ;
-        RECT 21.87 2.63 22.17 2.88 ;
-        RECT 23.07 2.79 23.37 3.09 ;
+        RECT 25.35 0.63 25.65 0.93 ;
+        RECT 25.42 0.93 25.58 1.39 ;
+        RECT 25.12 1.18 25.42 1.55 ;
+        RECT 24.52 1.39 25.12 1.53 ;
+        RECT 25.42 1.39 25.65 1.55 ;
+        RECT 25.65 1.39 25.88 1.53 ;
+        RECT 24.45 1.53 25.12 1.55 ;
+        RECT 25.65 1.53 25.95 1.83 ;
+        RECT 24.45 1.55 24.75 1.83 ;
+        RECT 26.32 2.77 26.55 3.02 ;
+        RECT 26.55 2.77 26.78 3.1 ;
+        RECT 25.35 2.79 25.65 2.86 ;
+        RECT 26.78 2.8 26.85 3.1 ;
+        RECT 25.35 2.86 26.32 3.02 ;
+        RECT 25.35 3.02 25.88 3.03 ;
+        RECT 25.35 3.03 25.65 3.09 ;
     END
   END EP4
   PIN EP5
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5377 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5197 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 27.87 0.69 28.17 0.99 ;
-        RECT 27.94 0.99 28.1 2.47 ;
-        RECT 27.64 1.81 27.94 2.18 ;
-        RECT 26.74 2.47 27.87 2.58 ;
-        RECT 27.87 2.47 28.1 2.79 ;
-        RECT 26.67 2.58 27.87 2.63 ;
-        RECT 26.67 2.63 26.97 2.88 ;
-        RECT 27.87 2.79 28.17 3.09 ;
+        RECT 30.75 0.63 31.05 0.93 ;
+        RECT 30.82 0.93 30.98 1.39 ;
+        RECT 30.52 1.18 30.82 1.55 ;
+        RECT 29.92 1.39 30.52 1.53 ;
+        RECT 30.82 1.39 31.05 1.55 ;
+        RECT 31.05 1.39 31.28 1.53 ;
+        RECT 29.85 1.53 30.52 1.55 ;
+        RECT 31.05 1.53 31.35 1.83 ;
+        RECT 29.85 1.55 30.15 1.83 ;
+        RECT 31.72 2.77 31.95 3.02 ;
+        RECT 31.95 2.77 32.18 3.1 ;
+        RECT 30.75 2.79 31.05 2.86 ;
+        RECT 32.18 2.8 32.25 3.1 ;
+        RECT 30.75 2.86 31.72 3.02 ;
+        RECT 30.75 3.02 31.28 3.03 ;
+        RECT 30.75 3.03 31.05 3.09 ;
     END
   END EP5
   PIN EP6
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5377 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5197 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 32.67 0.69 32.97 0.99 ;
-        RECT 32.74 0.99 32.9 2.47 ;
-        RECT 32.44 1.81 32.74 2.18 ;
-        RECT 31.54 2.47 32.67 2.58 ;
-        RECT 32.67 2.47 32.9 2.79 ;
-        RECT 31.47 2.58 32.67 2.63 ;
-        RECT 31.47 2.63 31.77 2.88 ;
-        RECT 32.67 2.79 32.97 3.09 ;
+        RECT 36.15 0.63 36.45 0.93 ;
+        RECT 36.22 0.93 36.38 1.39 ;
+        RECT 35.92 1.18 36.22 1.55 ;
+        RECT 35.32 1.39 35.92 1.53 ;
+        RECT 36.22 1.39 36.45 1.55 ;
+        RECT 36.45 1.39 36.68 1.53 ;
+        RECT 35.25 1.53 35.92 1.55 ;
+        RECT 36.45 1.53 36.75 1.83 ;
+        RECT 35.25 1.55 35.55 1.83 ;
+        RECT 37.12 2.77 37.35 3.02 ;
+        RECT 37.35 2.77 37.58 3.1 ;
+        RECT 36.15 2.79 36.45 2.86 ;
+        RECT 37.58 2.8 37.65 3.1 ;
+        RECT 36.15 2.86 37.12 3.02 ;
+        RECT 36.15 3.02 36.68 3.03 ;
+        RECT 36.15 3.03 36.45 3.09 ;
     END
   END EP6
   PIN EP7
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5197 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5287 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 36.87 0.63 37.17 0.93 ;
-        RECT 36.87 0.93 37.1 1.34 ;
-        RECT 36.57 1.11 36.87 1.41 ;
-        RECT 35.37 1.32 35.67 1.55 ;
-        RECT 35.67 1.39 36.2 1.55 ;
-        RECT 35.37 1.55 35.67 1.62 ;
-        RECT 36.04 1.55 36.2 1.95 ;
-        RECT 35.97 1.95 36.27 2.25 ;
-        RECT 36.57 2.4 37.17 2.7 ;
-      LAYER Metal2 ;
-        RECT 36.57 1.11 36.87 1.32 ;
-        RECT 35.42 1.16 36.57 1.32 ;
-        RECT 35.37 1.32 36.57 1.36 ;
-        RECT 36.57 1.32 36.87 1.41 ;
-        RECT 35.37 1.36 35.67 1.62 ;
-        RECT 35.12 1.37 35.37 1.78 ;
-        RECT 35.37 1.62 35.62 1.78 ;
-        RECT 35.42 1.78 35.62 2.63 ;
-        RECT 36.57 2.4 36.87 2.7 ;
-        RECT 35.42 2.63 36.57 2.83 ;
-        RECT 36.57 2.7 36.82 2.83 ;
+        RECT 40.35 0.63 40.65 0.93 ;
+        RECT 40.42 0.93 40.58 1.97 ;
+        RECT 39.82 1.6 40.42 1.97 ;
+        RECT 39.45 1.74 39.82 1.97 ;
+        RECT 39.45 1.97 39.75 2.04 ;
+        RECT 40.12 1.97 40.28 2.23 ;
+        RECT 40.12 2.23 40.35 2.39 ;
+        RECT 40.35 2.23 40.58 2.37 ;
+        RECT 40.35 2.37 40.65 2.67 ;
     END
   END EP7
   PIN VDD
@@ -294,54 +416,44 @@ MACRO dpe8_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.87 3 1.17 3.3 ;
-        RECT 2.07 3 2.37 3.3 ;
-        RECT 3.87 3 4.17 3.3 ;
-        RECT 6.27 3 6.57 3.22 ;
-        RECT 8.07 3 8.37 3.22 ;
-        RECT 11.07 3 11.37 3.22 ;
-        RECT 12.87 3 13.17 3.22 ;
-        RECT 15.87 3 16.17 3.22 ;
-        RECT 17.67 3 17.97 3.22 ;
-        RECT 20.67 3 20.97 3.22 ;
-        RECT 22.47 3 22.77 3.22 ;
-        RECT 25.47 3 25.77 3.22 ;
-        RECT 27.27 3 27.57 3.22 ;
-        RECT 30.27 3 30.57 3.22 ;
-        RECT 32.07 3 32.37 3.22 ;
-        RECT 34.47 3 34.77 3.3 ;
-        RECT 36.27 3 36.57 3.22 ;
-        RECT 5.74 3.22 6.57 3.3 ;
-        RECT 7.54 3.22 8.37 3.3 ;
-        RECT 10.54 3.22 11.37 3.3 ;
-        RECT 12.34 3.22 13.17 3.3 ;
-        RECT 15.34 3.22 16.17 3.3 ;
-        RECT 17.14 3.22 17.97 3.3 ;
-        RECT 20.14 3.22 20.97 3.3 ;
-        RECT 21.94 3.22 22.77 3.3 ;
-        RECT 24.94 3.22 25.77 3.3 ;
-        RECT 26.74 3.22 27.57 3.3 ;
-        RECT 29.74 3.22 30.57 3.3 ;
-        RECT 31.54 3.22 32.37 3.3 ;
-        RECT 36.27 3.22 36.8 3.3 ;
-        RECT 0.94 3.3 1.1 3.56 ;
-        RECT 2.14 3.3 2.3 3.56 ;
-        RECT 3.94 3.3 4.1 3.56 ;
-        RECT 5.74 3.3 6.5 3.56 ;
-        RECT 7.54 3.3 8.3 3.56 ;
-        RECT 10.54 3.3 11.3 3.56 ;
-        RECT 12.34 3.3 13.1 3.56 ;
-        RECT 15.34 3.3 16.1 3.56 ;
-        RECT 17.14 3.3 17.9 3.56 ;
-        RECT 20.14 3.3 20.9 3.56 ;
-        RECT 21.94 3.3 22.7 3.56 ;
-        RECT 24.94 3.3 25.7 3.56 ;
-        RECT 26.74 3.3 27.5 3.56 ;
-        RECT 29.74 3.3 30.5 3.56 ;
-        RECT 31.54 3.3 32.3 3.56 ;
-        RECT 34.54 3.3 34.7 3.56 ;
-        RECT 36.34 3.3 36.8 3.56 ;
-        RECT 0 3.56 37.44 4 ;
+        RECT 0.75 3 1.05 3.22 ;
+        RECT 1.95 3 2.25 3.22 ;
+        RECT 3.75 3 4.05 3.3 ;
+        RECT 6.75 3 7.05 3.3 ;
+        RECT 8.55 3 8.85 3.3 ;
+        RECT 12.15 3 12.45 3.3 ;
+        RECT 13.95 3 14.25 3.3 ;
+        RECT 17.55 3 17.85 3.3 ;
+        RECT 19.35 3 19.65 3.3 ;
+        RECT 22.95 3 23.25 3.3 ;
+        RECT 24.75 3 25.05 3.3 ;
+        RECT 28.35 3 28.65 3.3 ;
+        RECT 30.15 3 30.45 3.3 ;
+        RECT 33.75 3 34.05 3.3 ;
+        RECT 35.55 3 35.85 3.3 ;
+        RECT 37.95 3 38.25 3.3 ;
+        RECT 39.75 3 40.05 3.22 ;
+        RECT 1.05 3.07 1.28 3.22 ;
+        RECT 1.72 3.07 1.95 3.22 ;
+        RECT 0.75 3.22 2.25 3.3 ;
+        RECT 39.52 3.22 40.05 3.3 ;
+        RECT 1.12 3.3 2.18 3.56 ;
+        RECT 3.82 3.3 3.98 3.56 ;
+        RECT 6.82 3.3 6.98 3.56 ;
+        RECT 8.62 3.3 8.78 3.56 ;
+        RECT 12.22 3.3 12.38 3.56 ;
+        RECT 14.02 3.3 14.18 3.56 ;
+        RECT 17.62 3.3 17.78 3.56 ;
+        RECT 19.42 3.3 19.58 3.56 ;
+        RECT 23.02 3.3 23.18 3.56 ;
+        RECT 24.82 3.3 24.98 3.56 ;
+        RECT 28.42 3.3 28.58 3.56 ;
+        RECT 30.22 3.3 30.38 3.56 ;
+        RECT 33.82 3.3 33.98 3.56 ;
+        RECT 35.62 3.3 35.78 3.56 ;
+        RECT 38.02 3.3 38.18 3.56 ;
+        RECT 39.52 3.3 39.98 3.56 ;
+        RECT 0 3.56 40.8 4 ;
     END
   END VDD
   PIN VSS
@@ -350,405 +462,411 @@ MACRO dpe8_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 37.44 0.22 ;
-        RECT 0.94 0.22 1.1 0.48 ;
-        RECT 3.34 0.22 3.5 0.48 ;
-        RECT 8.14 0.22 8.3 0.48 ;
-        RECT 12.94 0.22 13.1 0.48 ;
-        RECT 17.74 0.22 17.9 0.48 ;
-        RECT 22.54 0.22 22.7 0.48 ;
-        RECT 27.34 0.22 27.5 0.48 ;
-        RECT 32.14 0.22 32.3 0.48 ;
-        RECT 36.34 0.22 36.5 0.48 ;
-        RECT 0.87 0.48 1.17 0.78 ;
-        RECT 3.27 0.48 3.57 0.78 ;
-        RECT 8.07 0.48 8.37 0.78 ;
-        RECT 12.87 0.48 13.17 0.78 ;
-        RECT 17.67 0.48 17.97 0.78 ;
-        RECT 22.47 0.48 22.77 0.78 ;
-        RECT 27.27 0.48 27.57 0.78 ;
-        RECT 32.07 0.48 32.37 0.78 ;
-        RECT 36.27 0.48 36.57 0.78 ;
+        RECT 0 -0.22 40.8 0.22 ;
+        RECT 0.82 0.22 0.98 0.48 ;
+        RECT 3.22 0.22 3.38 0.48 ;
+        RECT 8.62 0.22 8.78 0.48 ;
+        RECT 14.02 0.22 14.18 0.48 ;
+        RECT 19.42 0.22 19.58 0.48 ;
+        RECT 24.82 0.22 24.98 0.48 ;
+        RECT 30.22 0.22 30.38 0.48 ;
+        RECT 35.62 0.22 35.78 0.48 ;
+        RECT 39.52 0.22 39.68 0.71 ;
+        RECT 0.75 0.48 1.05 0.78 ;
+        RECT 3.15 0.48 3.45 0.78 ;
+        RECT 8.55 0.48 8.85 0.78 ;
+        RECT 13.95 0.48 14.25 0.78 ;
+        RECT 19.35 0.48 19.65 0.78 ;
+        RECT 24.75 0.48 25.05 0.78 ;
+        RECT 30.15 0.48 30.45 0.78 ;
+        RECT 35.55 0.48 35.85 0.78 ;
+        RECT 39.68 0.48 40.05 0.71 ;
+        RECT 39.75 0.71 40.05 0.78 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.27 0.58 0.57 0.88 ;
-      RECT 2.67 0.58 2.97 0.88 ;
-      RECT 3.87 0.58 4.17 0.65 ;
-      RECT 4.47 0.58 4.77 0.88 ;
-      RECT 7.47 0.58 7.77 0.76 ;
-      RECT 12.27 0.58 12.57 0.76 ;
-      RECT 17.07 0.58 17.37 0.76 ;
-      RECT 21.87 0.58 22.17 0.76 ;
-      RECT 26.67 0.58 26.97 0.76 ;
-      RECT 31.47 0.58 31.77 0.76 ;
-      RECT 2.07 0.63 2.37 0.99 ;
-      RECT 5.67 0.63 5.97 0.99 ;
-      RECT 10.47 0.63 10.77 0.99 ;
-      RECT 15.27 0.63 15.57 0.99 ;
-      RECT 20.07 0.63 20.37 0.99 ;
-      RECT 24.87 0.63 25.17 0.99 ;
-      RECT 29.67 0.63 29.97 0.99 ;
-      RECT 34.47 0.63 34.77 0.99 ;
-      RECT 3.87 0.65 4.47 0.81 ;
-      RECT 6.34 0.65 6.8 0.99 ;
-      RECT 11.14 0.65 11.6 0.99 ;
-      RECT 15.94 0.65 16.4 0.99 ;
-      RECT 20.74 0.65 21.2 0.99 ;
-      RECT 25.54 0.65 26 0.99 ;
-      RECT 30.34 0.65 30.8 0.99 ;
-      RECT 5.07 0.69 5.67 0.99 ;
-      RECT 6.27 0.69 6.34 0.99 ;
-      RECT 9.27 0.69 9.57 0.99 ;
-      RECT 9.87 0.69 10.47 0.99 ;
-      RECT 11.07 0.69 11.14 0.99 ;
-      RECT 14.07 0.69 14.37 0.99 ;
-      RECT 14.67 0.69 15.27 0.99 ;
-      RECT 15.87 0.69 15.94 0.99 ;
-      RECT 18.87 0.69 19.17 0.99 ;
-      RECT 19.47 0.69 20.07 0.99 ;
-      RECT 20.67 0.69 20.74 0.99 ;
-      RECT 23.67 0.69 23.97 0.99 ;
-      RECT 24.27 0.69 24.87 0.99 ;
-      RECT 25.47 0.69 25.54 0.99 ;
-      RECT 28.47 0.69 28.77 0.99 ;
-      RECT 29.07 0.69 29.67 0.99 ;
-      RECT 30.27 0.69 30.34 0.99 ;
-      RECT 33.27 0.69 33.57 0.99 ;
-      RECT 33.87 0.69 34.47 0.99 ;
-      RECT 35.07 0.69 35.37 0.7 ;
-      RECT 35.67 0.69 35.97 0.99 ;
-      RECT 35.07 0.7 35.67 0.86 ;
-      RECT 7.24 0.76 7.77 0.88 ;
-      RECT 12.04 0.76 12.57 0.88 ;
-      RECT 16.84 0.76 17.37 0.88 ;
-      RECT 21.64 0.76 22.17 0.88 ;
-      RECT 26.44 0.76 26.97 0.88 ;
-      RECT 31.24 0.76 31.77 0.88 ;
-      RECT 3.87 0.81 4.17 0.88 ;
-      RECT 35.07 0.86 35.37 0.99 ;
-      RECT 0.34 0.88 0.5 1.11 ;
-      RECT 7.24 0.88 7.7 0.92 ;
-      RECT 12.04 0.88 12.5 0.92 ;
-      RECT 16.84 0.88 17.3 0.92 ;
-      RECT 21.64 0.88 22.1 0.92 ;
-      RECT 26.44 0.88 26.9 0.92 ;
-      RECT 31.24 0.88 31.7 0.92 ;
-      RECT 7.24 0.92 7.4 1.18 ;
-      RECT 12.04 0.92 12.2 1.18 ;
-      RECT 16.84 0.92 17 1.18 ;
-      RECT 21.64 0.92 21.8 1.18 ;
-      RECT 26.44 0.92 26.6 1.18 ;
-      RECT 31.24 0.92 31.4 1.18 ;
-      RECT 5.74 0.99 5.9 1.32 ;
-      RECT 6.64 0.99 6.8 2.47 ;
-      RECT 10.54 0.99 10.7 1.32 ;
-      RECT 11.44 0.99 11.6 2.47 ;
-      RECT 15.34 0.99 15.5 1.32 ;
-      RECT 16.24 0.99 16.4 2.47 ;
-      RECT 20.14 0.99 20.3 1.32 ;
-      RECT 21.04 0.99 21.2 2.47 ;
-      RECT 24.94 0.99 25.1 1.32 ;
-      RECT 25.84 0.99 26 2.47 ;
-      RECT 29.74 0.99 29.9 1.32 ;
-      RECT 30.64 0.99 30.8 2.47 ;
-      RECT 0.34 1.11 0.57 1.34 ;
-      RECT 0.57 1.11 0.87 1.41 ;
-      RECT 8.07 1.11 8.37 1.41 ;
-      RECT 12.87 1.11 13.17 1.41 ;
-      RECT 17.67 1.11 17.97 1.41 ;
-      RECT 22.47 1.11 22.77 1.41 ;
-      RECT 27.27 1.11 27.57 1.41 ;
-      RECT 32.07 1.11 32.37 1.41 ;
-      RECT 7.24 1.18 8.07 1.34 ;
-      RECT 12.04 1.18 12.87 1.34 ;
-      RECT 16.84 1.18 17.67 1.34 ;
-      RECT 21.64 1.18 22.47 1.34 ;
-      RECT 26.44 1.18 27.27 1.34 ;
-      RECT 31.24 1.18 32.07 1.34 ;
-      RECT 5.74 1.32 5.97 1.55 ;
-      RECT 5.97 1.32 6.27 1.62 ;
-      RECT 10.54 1.32 10.77 1.55 ;
-      RECT 10.77 1.32 11.07 1.62 ;
-      RECT 15.34 1.32 15.57 1.55 ;
-      RECT 15.57 1.32 15.87 1.62 ;
-      RECT 20.14 1.32 20.37 1.55 ;
-      RECT 20.37 1.32 20.67 1.62 ;
-      RECT 24.94 1.32 25.17 1.55 ;
-      RECT 25.17 1.32 25.47 1.62 ;
-      RECT 29.74 1.32 29.97 1.55 ;
-      RECT 29.97 1.32 30.27 1.62 ;
-      RECT 2.37 1.53 2.67 2.23 ;
-      RECT 5.07 1.53 5.37 1.83 ;
-      RECT 9.57 1.74 9.87 2.04 ;
-      RECT 14.37 1.74 14.67 2.04 ;
-      RECT 19.17 1.74 19.47 2.04 ;
-      RECT 23.97 1.74 24.27 2.04 ;
-      RECT 28.77 1.74 29.07 2.04 ;
-      RECT 33.57 1.74 33.87 2.04 ;
-      RECT 9.87 1.81 10.1 1.95 ;
-      RECT 14.67 1.81 14.9 1.95 ;
-      RECT 19.47 1.81 19.7 1.95 ;
-      RECT 24.27 1.81 24.5 1.95 ;
-      RECT 29.07 1.81 29.3 1.95 ;
-      RECT 33.87 1.81 34.1 1.95 ;
-      RECT 5.14 1.83 5.3 2.23 ;
-      RECT 9.87 1.95 10.17 2.25 ;
-      RECT 14.67 1.95 14.97 2.25 ;
-      RECT 19.47 1.95 19.77 2.25 ;
-      RECT 24.27 1.95 24.57 2.25 ;
-      RECT 29.07 1.95 29.37 2.25 ;
-      RECT 33.87 1.95 34.17 2.25 ;
-      RECT 4.47 2.16 4.77 2.23 ;
-      RECT 35.37 2.16 35.67 2.46 ;
-      RECT 2.14 2.23 2.67 2.44 ;
-      RECT 4.47 2.23 4.77 2.46 ;
-      RECT 4.77 2.23 5.3 2.39 ;
-      RECT 0.57 2.37 0.87 2.67 ;
-      RECT 9.27 2.37 9.57 2.7 ;
-      RECT 14.07 2.37 14.37 2.7 ;
-      RECT 18.87 2.37 19.17 2.7 ;
-      RECT 23.67 2.37 23.97 2.7 ;
-      RECT 28.47 2.37 28.77 2.7 ;
-      RECT 33.27 2.37 33.57 2.7 ;
-      RECT 5.97 2.4 6.27 2.7 ;
-      RECT 10.77 2.4 11.07 2.7 ;
-      RECT 15.57 2.4 15.87 2.7 ;
-      RECT 20.37 2.4 20.67 2.7 ;
-      RECT 25.17 2.4 25.47 2.7 ;
-      RECT 29.97 2.4 30.27 2.7 ;
-      RECT 0.34 2.44 0.57 2.8 ;
-      RECT 2.14 2.44 2.9 2.63 ;
-      RECT 5.74 2.44 5.97 2.58 ;
-      RECT 10.54 2.44 10.77 2.58 ;
-      RECT 15.34 2.44 15.57 2.58 ;
-      RECT 20.14 2.44 20.37 2.58 ;
-      RECT 24.94 2.44 25.17 2.58 ;
-      RECT 29.74 2.44 29.97 2.58 ;
-      RECT 35.44 2.46 35.67 2.65 ;
-      RECT 6.64 2.47 6.87 2.63 ;
-      RECT 6.87 2.47 7.1 2.7 ;
-      RECT 11.44 2.47 11.67 2.63 ;
-      RECT 11.67 2.47 11.9 2.7 ;
-      RECT 16.24 2.47 16.47 2.63 ;
-      RECT 16.47 2.47 16.7 2.7 ;
-      RECT 21.04 2.47 21.27 2.63 ;
-      RECT 21.27 2.47 21.5 2.7 ;
-      RECT 25.84 2.47 26.07 2.63 ;
-      RECT 26.07 2.47 26.3 2.7 ;
-      RECT 30.64 2.47 30.87 2.63 ;
-      RECT 30.87 2.47 31.1 2.7 ;
-      RECT 5.67 2.58 5.97 2.88 ;
-      RECT 10.47 2.58 10.77 2.88 ;
-      RECT 15.27 2.58 15.57 2.88 ;
-      RECT 20.07 2.58 20.37 2.88 ;
-      RECT 24.87 2.58 25.17 2.88 ;
-      RECT 29.67 2.58 29.97 2.88 ;
-      RECT 2.74 2.63 2.9 2.86 ;
-      RECT 35.44 2.65 35.9 3.03 ;
-      RECT 6.87 2.7 7.17 3.1 ;
-      RECT 11.67 2.7 11.97 3.1 ;
-      RECT 16.47 2.7 16.77 3.1 ;
-      RECT 21.27 2.7 21.57 3.1 ;
-      RECT 26.07 2.7 26.37 3.1 ;
-      RECT 30.87 2.7 31.17 3.1 ;
-      RECT 3.27 2.79 3.57 3.09 ;
-      RECT 0.27 2.8 0.57 3.1 ;
-      RECT 35.07 2.8 35.44 3.03 ;
-      RECT 2.74 2.86 3.27 3.02 ;
-      RECT 35.07 3.03 35.37 3.1 ;
+      RECT 1.95 0.58 2.25 0.93 ;
+      RECT 4.95 0.58 5.25 0.99 ;
+      RECT 7.95 0.58 8.18 0.92 ;
+      RECT 8.18 0.58 8.25 0.88 ;
+      RECT 13.35 0.58 13.58 0.92 ;
+      RECT 13.58 0.58 13.65 0.88 ;
+      RECT 18.75 0.58 18.98 0.92 ;
+      RECT 18.98 0.58 19.05 0.88 ;
+      RECT 24.15 0.58 24.38 0.92 ;
+      RECT 24.38 0.58 24.45 0.88 ;
+      RECT 29.55 0.58 29.78 0.92 ;
+      RECT 29.78 0.58 29.85 0.88 ;
+      RECT 34.95 0.58 35.18 0.92 ;
+      RECT 35.18 0.58 35.25 0.88 ;
+      RECT 6.15 0.63 6.45 0.76 ;
+      RECT 11.55 0.63 11.85 0.76 ;
+      RECT 16.95 0.63 17.25 0.76 ;
+      RECT 22.35 0.63 22.65 0.76 ;
+      RECT 27.75 0.63 28.05 0.76 ;
+      RECT 33.15 0.63 33.45 0.76 ;
+      RECT 38.55 0.63 38.85 0.99 ;
+      RECT 4.12 0.65 4.58 0.97 ;
+      RECT 0.15 0.69 0.45 0.99 ;
+      RECT 4.58 0.69 4.65 0.97 ;
+      RECT 5.25 0.69 5.85 0.99 ;
+      RECT 9.75 0.69 10.05 0.99 ;
+      RECT 10.35 0.69 11.25 0.99 ;
+      RECT 15.15 0.69 15.45 0.99 ;
+      RECT 15.75 0.69 16.65 0.99 ;
+      RECT 20.55 0.69 20.85 0.99 ;
+      RECT 21.15 0.69 22.05 0.99 ;
+      RECT 25.95 0.69 26.25 0.99 ;
+      RECT 26.55 0.69 27.45 0.99 ;
+      RECT 31.35 0.69 31.65 0.99 ;
+      RECT 31.95 0.69 32.85 0.99 ;
+      RECT 36.75 0.69 37.05 0.99 ;
+      RECT 37.35 0.69 38.25 0.99 ;
+      RECT 6.15 0.76 6.68 0.93 ;
+      RECT 7.72 0.76 7.95 1.11 ;
+      RECT 11.55 0.76 12.08 0.93 ;
+      RECT 13.12 0.76 13.35 1.11 ;
+      RECT 16.95 0.76 17.48 0.93 ;
+      RECT 18.52 0.76 18.75 1.11 ;
+      RECT 22.35 0.76 22.88 0.93 ;
+      RECT 23.92 0.76 24.15 1.11 ;
+      RECT 27.75 0.76 28.28 0.93 ;
+      RECT 29.32 0.76 29.55 1.11 ;
+      RECT 33.15 0.76 33.68 0.93 ;
+      RECT 34.72 0.76 34.95 1.11 ;
+      RECT 2.55 0.9 2.85 1.18 ;
+      RECT 6.52 0.93 6.68 2.23 ;
+      RECT 11.92 0.93 12.08 2.23 ;
+      RECT 17.32 0.93 17.48 2.23 ;
+      RECT 22.72 0.93 22.88 2.23 ;
+      RECT 28.12 0.93 28.28 2.23 ;
+      RECT 33.52 0.93 33.68 2.23 ;
+      RECT 3.82 0.97 4.65 0.99 ;
+      RECT 0.22 0.99 0.45 1.34 ;
+      RECT 3.82 0.99 3.98 1.34 ;
+      RECT 3.98 0.99 4.28 1.13 ;
+      RECT 5.55 0.99 5.85 1.14 ;
+      RECT 10.95 0.99 11.25 1.14 ;
+      RECT 16.35 0.99 16.65 1.14 ;
+      RECT 21.75 0.99 22.05 1.14 ;
+      RECT 27.15 0.99 27.45 1.14 ;
+      RECT 32.55 0.99 32.85 1.14 ;
+      RECT 0.45 1.11 0.75 1.41 ;
+      RECT 7.65 1.11 7.95 1.41 ;
+      RECT 13.05 1.11 13.35 1.41 ;
+      RECT 18.45 1.11 18.75 1.41 ;
+      RECT 23.85 1.11 24.15 1.41 ;
+      RECT 29.25 1.11 29.55 1.41 ;
+      RECT 34.65 1.11 34.95 1.41 ;
+      RECT 39.15 1.11 39.45 1.41 ;
+      RECT 5.62 1.14 5.85 1.55 ;
+      RECT 11.02 1.14 11.25 1.55 ;
+      RECT 16.42 1.14 16.65 1.55 ;
+      RECT 21.82 1.14 22.05 1.55 ;
+      RECT 27.22 1.14 27.45 1.55 ;
+      RECT 32.62 1.14 32.85 1.55 ;
+      RECT 2.55 1.18 3.82 1.2 ;
+      RECT 38.92 1.18 39.15 1.41 ;
+      RECT 2.62 1.2 3.82 1.34 ;
+      RECT 4.65 1.32 5.25 1.62 ;
+      RECT 5.85 1.32 6.15 1.62 ;
+      RECT 10.35 1.32 10.65 1.62 ;
+      RECT 11.25 1.32 11.55 1.62 ;
+      RECT 15.75 1.32 16.05 1.62 ;
+      RECT 16.65 1.32 16.95 1.62 ;
+      RECT 21.15 1.32 21.45 1.62 ;
+      RECT 22.05 1.32 22.35 1.62 ;
+      RECT 26.55 1.32 26.85 1.62 ;
+      RECT 27.45 1.32 27.75 1.62 ;
+      RECT 31.95 1.32 32.25 1.62 ;
+      RECT 32.85 1.32 33.15 1.62 ;
+      RECT 37.35 1.32 37.65 1.62 ;
+      RECT 38.62 1.39 38.92 1.55 ;
+      RECT 38.92 1.41 39.08 1.55 ;
+      RECT 10.05 1.53 10.35 1.83 ;
+      RECT 15.45 1.53 15.75 1.83 ;
+      RECT 20.85 1.53 21.15 1.83 ;
+      RECT 26.25 1.53 26.55 1.83 ;
+      RECT 31.65 1.53 31.95 1.83 ;
+      RECT 37.05 1.53 37.35 1.83 ;
+      RECT 38.62 1.55 38.78 1.95 ;
+      RECT 10.35 1.62 10.58 1.76 ;
+      RECT 15.75 1.62 15.98 1.76 ;
+      RECT 21.15 1.62 21.38 1.76 ;
+      RECT 26.55 1.62 26.78 1.76 ;
+      RECT 31.95 1.62 32.18 1.76 ;
+      RECT 37.35 1.62 37.58 1.76 ;
+      RECT 2.25 1.95 2.55 2.25 ;
+      RECT 8.85 1.95 9.15 2.25 ;
+      RECT 14.25 1.95 14.55 2.25 ;
+      RECT 19.65 1.95 19.95 2.25 ;
+      RECT 25.05 1.95 25.35 2.25 ;
+      RECT 30.45 1.95 30.75 2.25 ;
+      RECT 35.85 1.95 36.15 2.25 ;
+      RECT 38.55 1.95 38.69 2.25 ;
+      RECT 38.69 1.95 38.85 2.37 ;
+      RECT 38.85 2.09 39.01 2.37 ;
+      RECT 6.52 2.23 6.82 2.39 ;
+      RECT 6.82 2.23 6.98 2.44 ;
+      RECT 8.62 2.23 8.85 2.39 ;
+      RECT 11.92 2.23 12.22 2.39 ;
+      RECT 12.22 2.23 12.38 2.44 ;
+      RECT 14.02 2.23 14.25 2.39 ;
+      RECT 17.32 2.23 17.62 2.39 ;
+      RECT 17.62 2.23 17.78 2.44 ;
+      RECT 19.42 2.23 19.65 2.39 ;
+      RECT 22.72 2.23 23.02 2.39 ;
+      RECT 23.02 2.23 23.18 2.44 ;
+      RECT 24.82 2.23 25.05 2.39 ;
+      RECT 28.12 2.23 28.42 2.39 ;
+      RECT 28.42 2.23 28.58 2.44 ;
+      RECT 30.22 2.23 30.45 2.39 ;
+      RECT 33.52 2.23 33.82 2.39 ;
+      RECT 33.82 2.23 33.98 2.44 ;
+      RECT 35.62 2.23 35.85 2.39 ;
+      RECT 2.32 2.25 2.55 2.44 ;
+      RECT 8.85 2.25 9.08 2.39 ;
+      RECT 14.25 2.25 14.48 2.39 ;
+      RECT 19.65 2.25 19.88 2.39 ;
+      RECT 25.05 2.25 25.28 2.39 ;
+      RECT 30.45 2.25 30.68 2.39 ;
+      RECT 35.85 2.25 36.08 2.39 ;
+      RECT 0.45 2.37 0.75 2.67 ;
+      RECT 3.45 2.37 3.75 2.67 ;
+      RECT 38.69 2.37 39.15 2.44 ;
+      RECT 8.62 2.39 8.78 2.63 ;
+      RECT 14.02 2.39 14.18 2.63 ;
+      RECT 19.42 2.39 19.58 2.63 ;
+      RECT 24.82 2.39 24.98 2.63 ;
+      RECT 30.22 2.39 30.38 2.63 ;
+      RECT 35.62 2.39 35.78 2.63 ;
+      RECT 39.45 2.4 39.75 2.53 ;
+      RECT 0.22 2.44 0.45 2.58 ;
+      RECT 2.32 2.44 3.08 2.6 ;
+      RECT 3.08 2.44 3.45 3.09 ;
+      RECT 6.82 2.44 7.28 2.47 ;
+      RECT 12.22 2.44 12.68 2.47 ;
+      RECT 17.62 2.44 18.08 2.47 ;
+      RECT 23.02 2.44 23.48 2.47 ;
+      RECT 28.42 2.44 28.88 2.47 ;
+      RECT 33.82 2.44 34.28 2.47 ;
+      RECT 38.69 2.44 39.45 2.53 ;
+      RECT 6.82 2.47 8.62 2.6 ;
+      RECT 12.22 2.47 14.02 2.6 ;
+      RECT 17.62 2.47 19.42 2.6 ;
+      RECT 23.02 2.47 24.82 2.6 ;
+      RECT 28.42 2.47 30.22 2.6 ;
+      RECT 33.82 2.47 35.62 2.6 ;
+      RECT 38.85 2.53 39.45 2.6 ;
+      RECT 39.45 2.53 39.75 2.7 ;
+      RECT 0.15 2.58 0.45 2.88 ;
+      RECT 2.62 2.6 3.08 2.93 ;
+      RECT 7.12 2.6 8.62 2.63 ;
+      RECT 12.52 2.6 14.02 2.63 ;
+      RECT 17.92 2.6 19.42 2.63 ;
+      RECT 23.32 2.6 24.82 2.63 ;
+      RECT 28.72 2.6 30.22 2.63 ;
+      RECT 34.12 2.6 35.62 2.63 ;
+      RECT 38.85 2.6 39.15 2.67 ;
+      RECT 7.185 2.63 8.18 2.7 ;
+      RECT 12.585 2.63 13.58 2.7 ;
+      RECT 17.985 2.63 18.98 2.7 ;
+      RECT 23.385 2.63 24.38 2.7 ;
+      RECT 28.785 2.63 29.78 2.7 ;
+      RECT 34.185 2.63 35.18 2.7 ;
+      RECT 38.85 2.67 39.08 3.02 ;
+      RECT 7.35 2.7 7.65 3 ;
+      RECT 7.65 2.7 8.18 2.81 ;
+      RECT 12.75 2.7 13.05 3 ;
+      RECT 13.05 2.7 13.58 2.81 ;
+      RECT 18.15 2.7 18.45 3 ;
+      RECT 18.45 2.7 18.98 2.81 ;
+      RECT 23.55 2.7 23.85 3 ;
+      RECT 23.85 2.7 24.38 2.81 ;
+      RECT 28.95 2.7 29.25 3 ;
+      RECT 29.25 2.7 29.78 2.81 ;
+      RECT 34.35 2.7 34.65 3 ;
+      RECT 34.65 2.7 35.18 2.81 ;
+      RECT 5.85 2.79 6.15 3.09 ;
+      RECT 11.25 2.79 11.55 3.09 ;
+      RECT 16.65 2.79 16.95 3.09 ;
+      RECT 22.05 2.79 22.35 3.09 ;
+      RECT 27.45 2.79 27.75 3.09 ;
+      RECT 32.85 2.79 33.15 3.09 ;
+      RECT 38.55 2.79 38.85 3.09 ;
+      RECT 6.15 2.8 6.45 3.1 ;
+      RECT 11.55 2.8 11.85 3.1 ;
+      RECT 16.95 2.8 17.25 3.1 ;
+      RECT 22.35 2.8 22.65 3.1 ;
+      RECT 27.75 2.8 28.05 3.1 ;
+      RECT 33.15 2.8 33.45 3.1 ;
+      RECT 5.62 2.86 5.85 3.03 ;
+      RECT 11.02 2.86 11.25 3.03 ;
+      RECT 16.42 2.86 16.65 3.03 ;
+      RECT 21.82 2.86 22.05 3.03 ;
+      RECT 27.22 2.86 27.45 3.03 ;
+      RECT 32.62 2.86 32.85 3.03 ;
     LAYER Metal2 ;
-      RECT 6.32 0.53 6.82 0.63 ;
-      RECT 7.52 0.53 9.27 0.63 ;
-      RECT 9.27 0.53 9.52 0.63 ;
-      RECT 11.12 0.53 11.62 0.63 ;
-      RECT 12.32 0.53 14.07 0.63 ;
-      RECT 14.07 0.53 14.32 0.63 ;
-      RECT 15.92 0.53 16.42 0.63 ;
-      RECT 17.12 0.53 18.87 0.63 ;
-      RECT 18.87 0.53 19.12 0.63 ;
-      RECT 20.72 0.53 21.22 0.63 ;
-      RECT 21.92 0.53 23.67 0.63 ;
-      RECT 23.67 0.53 23.92 0.63 ;
-      RECT 25.52 0.53 26.02 0.63 ;
-      RECT 26.72 0.53 28.47 0.63 ;
-      RECT 28.47 0.53 28.72 0.63 ;
-      RECT 30.32 0.53 30.82 0.63 ;
-      RECT 31.52 0.53 33.27 0.63 ;
-      RECT 33.27 0.53 33.52 0.63 ;
-      RECT 2.67 0.58 2.97 0.63 ;
-      RECT 3.87 0.58 4.17 0.88 ;
-      RECT 2.67 0.63 3.87 0.83 ;
-      RECT 6.02 0.63 9.27 0.73 ;
-      RECT 9.27 0.63 9.57 0.99 ;
-      RECT 9.57 0.63 9.82 0.94 ;
-      RECT 10.82 0.63 14.07 0.73 ;
-      RECT 14.07 0.63 14.37 0.99 ;
-      RECT 14.37 0.63 14.62 0.94 ;
-      RECT 15.62 0.63 18.87 0.73 ;
-      RECT 18.87 0.63 19.17 0.99 ;
-      RECT 19.17 0.63 19.42 0.94 ;
-      RECT 20.42 0.63 23.67 0.73 ;
-      RECT 23.67 0.63 23.97 0.99 ;
-      RECT 23.97 0.63 24.22 0.94 ;
-      RECT 25.22 0.63 28.47 0.73 ;
-      RECT 28.47 0.63 28.77 0.99 ;
-      RECT 28.77 0.63 29.02 0.94 ;
-      RECT 30.02 0.63 33.27 0.73 ;
-      RECT 33.27 0.63 33.57 0.99 ;
-      RECT 33.57 0.63 33.82 0.94 ;
-      RECT 2.07 0.69 2.37 0.99 ;
-      RECT 6.02 0.73 6.22 1.32 ;
-      RECT 6.22 0.73 7.72 0.83 ;
-      RECT 10.82 0.73 11.02 1.32 ;
-      RECT 11.02 0.73 12.52 0.83 ;
-      RECT 15.62 0.73 15.82 1.32 ;
-      RECT 15.82 0.73 17.32 0.83 ;
-      RECT 20.42 0.73 20.62 1.32 ;
-      RECT 20.62 0.73 22.12 0.83 ;
-      RECT 25.22 0.73 25.42 1.32 ;
-      RECT 25.42 0.73 26.92 0.83 ;
-      RECT 30.02 0.73 30.22 1.32 ;
-      RECT 30.22 0.73 31.72 0.83 ;
-      RECT 2.67 0.83 3.52 0.88 ;
-      RECT 2.12 0.99 2.32 1.37 ;
-      RECT 0.57 1.11 0.87 1.41 ;
-      RECT 8.07 1.11 8.37 1.41 ;
-      RECT 12.87 1.11 13.17 1.41 ;
-      RECT 17.67 1.11 17.97 1.41 ;
-      RECT 22.47 1.11 22.77 1.41 ;
-      RECT 27.27 1.11 27.57 1.41 ;
-      RECT 32.07 1.11 32.37 1.41 ;
-      RECT 0.87 1.16 1.12 1.41 ;
-      RECT 6.62 1.16 8.07 1.36 ;
-      RECT 8.37 1.16 8.62 1.41 ;
-      RECT 11.42 1.16 12.87 1.36 ;
-      RECT 13.17 1.16 13.42 1.41 ;
-      RECT 16.22 1.16 17.67 1.36 ;
-      RECT 17.97 1.16 18.22 1.41 ;
-      RECT 21.02 1.16 22.47 1.36 ;
-      RECT 22.77 1.16 23.02 1.41 ;
-      RECT 25.82 1.16 27.27 1.36 ;
-      RECT 27.57 1.16 27.82 1.41 ;
-      RECT 30.62 1.16 32.07 1.36 ;
-      RECT 32.37 1.16 32.62 1.41 ;
-      RECT 5.97 1.32 6.27 1.62 ;
-      RECT 10.77 1.32 11.07 1.62 ;
-      RECT 15.57 1.32 15.87 1.62 ;
-      RECT 20.37 1.32 20.67 1.62 ;
-      RECT 25.17 1.32 25.47 1.62 ;
-      RECT 29.97 1.32 30.27 1.62 ;
-      RECT 6.62 1.36 6.82 2.2 ;
-      RECT 11.42 1.36 11.62 2.2 ;
-      RECT 16.22 1.36 16.42 2.2 ;
-      RECT 21.02 1.36 21.22 2.2 ;
-      RECT 25.82 1.36 26.02 2.2 ;
-      RECT 30.62 1.36 30.82 2.2 ;
-      RECT 2.12 1.37 2.37 1.57 ;
-      RECT 2.37 1.37 2.62 1.53 ;
-      RECT 0.92 1.41 1.12 2.37 ;
-      RECT 8.42 1.41 8.62 1.58 ;
-      RECT 13.22 1.41 13.42 1.58 ;
-      RECT 18.02 1.41 18.22 1.58 ;
-      RECT 22.82 1.41 23.02 1.58 ;
-      RECT 27.62 1.41 27.82 1.58 ;
-      RECT 32.42 1.41 32.62 1.58 ;
-      RECT 2.37 1.53 2.67 1.83 ;
-      RECT 8.42 1.58 9.32 1.78 ;
-      RECT 9.32 1.58 9.52 1.74 ;
-      RECT 13.22 1.58 14.12 1.78 ;
-      RECT 14.12 1.58 14.32 1.74 ;
-      RECT 18.02 1.58 18.92 1.78 ;
-      RECT 18.92 1.58 19.12 1.74 ;
-      RECT 22.82 1.58 23.72 1.78 ;
-      RECT 23.72 1.58 23.92 1.74 ;
-      RECT 27.62 1.58 28.52 1.78 ;
-      RECT 28.52 1.58 28.72 1.74 ;
-      RECT 32.42 1.58 33.32 1.78 ;
-      RECT 33.32 1.58 33.52 1.74 ;
-      RECT 9.32 1.74 9.57 1.99 ;
-      RECT 9.57 1.74 9.87 2.04 ;
-      RECT 14.12 1.74 14.37 1.99 ;
-      RECT 14.37 1.74 14.67 2.04 ;
-      RECT 18.92 1.74 19.17 1.99 ;
-      RECT 19.17 1.74 19.47 2.04 ;
-      RECT 23.72 1.74 23.97 1.99 ;
-      RECT 23.97 1.74 24.27 2.04 ;
-      RECT 28.52 1.74 28.77 1.99 ;
-      RECT 28.77 1.74 29.07 2.04 ;
-      RECT 33.32 1.74 33.57 1.99 ;
-      RECT 33.57 1.74 33.87 2.04 ;
-      RECT 8.42 1.78 8.92 1.99 ;
-      RECT 13.22 1.78 13.72 1.99 ;
-      RECT 18.02 1.78 18.52 1.99 ;
-      RECT 22.82 1.78 23.32 1.99 ;
-      RECT 27.62 1.78 28.12 1.99 ;
-      RECT 32.42 1.78 32.92 1.99 ;
-      RECT 6.02 2 6.62 2.2 ;
-      RECT 10.82 2 11.42 2.2 ;
-      RECT 15.62 2 16.22 2.2 ;
-      RECT 20.42 2 21.02 2.2 ;
-      RECT 25.22 2 25.82 2.2 ;
-      RECT 30.02 2 30.62 2.2 ;
-      RECT 4.47 2.16 4.52 2.46 ;
-      RECT 4.52 2.16 4.77 3.25 ;
-      RECT 6.02 2.2 6.27 2.4 ;
-      RECT 10.82 2.2 11.07 2.4 ;
-      RECT 15.62 2.2 15.87 2.4 ;
-      RECT 20.42 2.2 20.67 2.4 ;
-      RECT 25.22 2.2 25.47 2.4 ;
-      RECT 30.02 2.2 30.27 2.4 ;
-      RECT 0.57 2.37 0.87 2.67 ;
-      RECT 0.87 2.37 1.12 2.62 ;
-      RECT 5.97 2.4 6.27 2.7 ;
-      RECT 9.27 2.4 9.57 2.7 ;
-      RECT 10.77 2.4 11.07 2.7 ;
-      RECT 14.07 2.4 14.37 2.7 ;
-      RECT 15.57 2.4 15.87 2.7 ;
-      RECT 18.87 2.4 19.17 2.7 ;
-      RECT 20.37 2.4 20.67 2.7 ;
-      RECT 23.67 2.4 23.97 2.7 ;
-      RECT 25.17 2.4 25.47 2.7 ;
-      RECT 28.47 2.4 28.77 2.7 ;
-      RECT 29.97 2.4 30.27 2.7 ;
-      RECT 33.27 2.4 33.57 2.7 ;
-      RECT 4.77 2.42 5.02 3.25 ;
-      RECT 9.02 2.42 9.27 2.7 ;
-      RECT 13.82 2.42 14.07 2.7 ;
-      RECT 18.62 2.42 18.87 2.7 ;
-      RECT 23.42 2.42 23.67 2.7 ;
-      RECT 28.22 2.42 28.47 2.7 ;
-      RECT 33.02 2.42 33.27 2.7 ;
-      RECT 0.62 2.67 0.82 3.05 ;
-      RECT 9.02 2.7 9.22 3.25 ;
-      RECT 13.82 2.7 14.02 3.25 ;
-      RECT 18.62 2.7 18.82 3.25 ;
-      RECT 23.42 2.7 23.62 3.25 ;
-      RECT 28.22 2.7 28.42 3.25 ;
-      RECT 33.02 2.7 33.22 3.25 ;
-      RECT 6.87 2.8 7.17 3.05 ;
-      RECT 11.67 2.8 11.97 3.05 ;
-      RECT 16.47 2.8 16.77 3.05 ;
-      RECT 21.27 2.8 21.57 3.05 ;
-      RECT 26.07 2.8 26.37 3.05 ;
-      RECT 30.87 2.8 31.17 3.05 ;
-      RECT 3.62 2.85 4.12 3.05 ;
-      RECT 0.62 3.05 4.52 3.25 ;
-      RECT 6.87 3.05 9.02 3.1 ;
-      RECT 11.67 3.05 13.82 3.1 ;
-      RECT 16.47 3.05 18.62 3.1 ;
-      RECT 21.27 3.05 23.42 3.1 ;
-      RECT 26.07 3.05 28.22 3.1 ;
-      RECT 30.87 3.05 33.02 3.1 ;
-      RECT 6.92 3.1 9.02 3.25 ;
-      RECT 11.72 3.1 13.82 3.25 ;
-      RECT 16.52 3.1 18.62 3.25 ;
-      RECT 21.32 3.1 23.42 3.25 ;
-      RECT 26.12 3.1 28.22 3.25 ;
-      RECT 30.92 3.1 33.02 3.25 ;
-    LAYER Metal3 ;
-      RECT 3.875 2.21 35.065 2.41 ;
+      RECT 5.9 0.53 8.6 0.73 ;
+      RECT 8.6 0.53 8.8 0.83 ;
+      RECT 11.3 0.53 14 0.73 ;
+      RECT 14 0.53 14.2 0.83 ;
+      RECT 16.7 0.53 19.4 0.73 ;
+      RECT 19.4 0.53 19.6 0.83 ;
+      RECT 22.1 0.53 24.8 0.73 ;
+      RECT 24.8 0.53 25 0.83 ;
+      RECT 27.5 0.53 30.2 0.73 ;
+      RECT 30.2 0.53 30.4 0.83 ;
+      RECT 32.9 0.53 35.6 0.73 ;
+      RECT 35.6 0.53 35.8 0.83 ;
+      RECT 1.95 0.63 2 0.93 ;
+      RECT 2 0.63 2.25 0.94 ;
+      RECT 8.8 0.63 9.75 0.83 ;
+      RECT 9.75 0.63 10.05 0.99 ;
+      RECT 10.05 0.63 10.3 0.94 ;
+      RECT 14.2 0.63 15.15 0.83 ;
+      RECT 15.15 0.63 15.45 0.99 ;
+      RECT 15.45 0.63 15.7 0.94 ;
+      RECT 19.6 0.63 20.55 0.83 ;
+      RECT 20.55 0.63 20.85 0.99 ;
+      RECT 20.85 0.63 21.1 0.94 ;
+      RECT 25 0.63 25.95 0.83 ;
+      RECT 25.95 0.63 26.25 0.99 ;
+      RECT 26.25 0.63 26.5 0.94 ;
+      RECT 30.4 0.63 31.35 0.83 ;
+      RECT 31.35 0.63 31.65 0.99 ;
+      RECT 31.65 0.63 31.9 0.94 ;
+      RECT 35.8 0.63 36.75 0.83 ;
+      RECT 36.75 0.63 37.05 0.99 ;
+      RECT 37.05 0.63 37.3 0.94 ;
+      RECT 38.55 0.63 38.6 0.93 ;
+      RECT 38.6 0.63 38.85 0.94 ;
+      RECT 5.9 0.73 6.1 1.32 ;
+      RECT 11.3 0.73 11.5 1.32 ;
+      RECT 16.7 0.73 16.9 1.32 ;
+      RECT 22.1 0.73 22.3 1.32 ;
+      RECT 27.5 0.73 27.7 1.32 ;
+      RECT 32.9 0.73 33.1 1.32 ;
+      RECT 2.25 0.74 3.1 0.94 ;
+      RECT 38.85 0.74 40.1 0.94 ;
+      RECT 40.1 0.74 40.3 1.99 ;
+      RECT 4.4 0.89 4.9 1.32 ;
+      RECT 2.9 0.94 3.1 1.36 ;
+      RECT 0.45 1.11 0.75 1.41 ;
+      RECT 7.65 1.11 7.95 1.36 ;
+      RECT 13.05 1.11 13.35 1.36 ;
+      RECT 18.45 1.11 18.75 1.36 ;
+      RECT 23.85 1.11 24.15 1.36 ;
+      RECT 29.25 1.11 29.55 1.36 ;
+      RECT 34.65 1.11 34.95 1.36 ;
+      RECT 3.1 1.16 3.7 1.36 ;
+      RECT 7.95 1.16 9.2 1.36 ;
+      RECT 9.2 1.16 9.4 1.57 ;
+      RECT 13.35 1.16 14.6 1.36 ;
+      RECT 14.6 1.16 14.8 1.57 ;
+      RECT 18.75 1.16 20 1.36 ;
+      RECT 20 1.16 20.2 1.57 ;
+      RECT 24.15 1.16 25.4 1.36 ;
+      RECT 25.4 1.16 25.6 1.57 ;
+      RECT 29.55 1.16 30.8 1.36 ;
+      RECT 30.8 1.16 31 1.57 ;
+      RECT 34.95 1.16 36.2 1.36 ;
+      RECT 36.2 1.16 36.4 1.57 ;
+      RECT 4.4 1.32 4.65 1.78 ;
+      RECT 4.65 1.32 4.95 1.62 ;
+      RECT 5.85 1.32 6.15 1.62 ;
+      RECT 11.25 1.32 11.55 1.62 ;
+      RECT 16.65 1.32 16.95 1.62 ;
+      RECT 22.05 1.32 22.35 1.62 ;
+      RECT 27.45 1.32 27.75 1.62 ;
+      RECT 32.85 1.32 33.15 1.62 ;
+      RECT 3.5 1.36 3.7 2.37 ;
+      RECT 7.65 1.36 7.95 1.41 ;
+      RECT 13.05 1.36 13.35 1.41 ;
+      RECT 18.45 1.36 18.75 1.41 ;
+      RECT 23.85 1.36 24.15 1.41 ;
+      RECT 29.25 1.36 29.55 1.41 ;
+      RECT 34.65 1.36 34.95 1.41 ;
+      RECT 9.4 1.37 9.5 1.57 ;
+      RECT 9.5 1.37 9.7 1.58 ;
+      RECT 14.8 1.37 14.9 1.57 ;
+      RECT 14.9 1.37 15.1 1.58 ;
+      RECT 20.2 1.37 20.3 1.57 ;
+      RECT 20.3 1.37 20.5 1.58 ;
+      RECT 25.6 1.37 25.7 1.57 ;
+      RECT 25.7 1.37 25.9 1.58 ;
+      RECT 31 1.37 31.1 1.57 ;
+      RECT 31.1 1.37 31.3 1.58 ;
+      RECT 36.4 1.37 36.5 1.57 ;
+      RECT 36.5 1.37 36.7 1.58 ;
+      RECT 0.5 1.41 0.7 2.37 ;
+      RECT 10.05 1.53 10.35 1.83 ;
+      RECT 15.45 1.53 15.75 1.83 ;
+      RECT 20.85 1.53 21.15 1.83 ;
+      RECT 26.25 1.53 26.55 1.83 ;
+      RECT 31.65 1.53 31.95 1.83 ;
+      RECT 37.05 1.53 37.35 1.83 ;
+      RECT 4.1 1.58 4.4 1.78 ;
+      RECT 9.5 1.58 10.05 1.78 ;
+      RECT 14.9 1.58 15.45 1.78 ;
+      RECT 20.3 1.58 20.85 1.78 ;
+      RECT 25.7 1.58 26.25 1.78 ;
+      RECT 31.1 1.58 31.65 1.78 ;
+      RECT 36.5 1.58 37.05 1.78 ;
+      RECT 4.1 1.78 4.3 3.25 ;
+      RECT 38.9 1.79 40.1 1.95 ;
+      RECT 10.1 1.83 10.3 3.04 ;
+      RECT 15.5 1.83 15.7 3.04 ;
+      RECT 20.9 1.83 21.1 3.04 ;
+      RECT 26.3 1.83 26.5 3.04 ;
+      RECT 31.7 1.83 31.9 3.04 ;
+      RECT 37.1 1.83 37.3 3.04 ;
+      RECT 38.55 1.95 40.1 1.99 ;
+      RECT 38.55 1.99 39.1 2.25 ;
+      RECT 39.5 1.99 39.75 2.4 ;
+      RECT 39.75 1.99 40 2.2 ;
+      RECT 38.6 2.25 39.1 2.37 ;
+      RECT 0.45 2.37 0.75 2.67 ;
+      RECT 3.45 2.37 3.75 2.67 ;
+      RECT 38.6 2.37 39.15 2.84 ;
+      RECT 39.45 2.4 39.75 2.63 ;
+      RECT 39.75 2.45 40 2.63 ;
+      RECT 39.45 2.63 40.3 2.84 ;
+      RECT 0.5 2.67 0.8 2.85 ;
+      RECT 5.85 2.79 6.15 3.05 ;
+      RECT 11.25 2.79 11.55 3.05 ;
+      RECT 16.65 2.79 16.95 3.05 ;
+      RECT 22.05 2.79 22.35 3.05 ;
+      RECT 27.45 2.79 27.75 3.05 ;
+      RECT 32.85 2.79 33.15 3.05 ;
+      RECT 9.5 2.84 9.7 3.25 ;
+      RECT 9.7 2.84 10.1 3.04 ;
+      RECT 14.9 2.84 15.1 3.25 ;
+      RECT 15.1 2.84 15.5 3.04 ;
+      RECT 20.3 2.84 20.5 3.25 ;
+      RECT 20.5 2.84 20.9 3.04 ;
+      RECT 25.7 2.84 25.9 3.25 ;
+      RECT 25.9 2.84 26.3 3.04 ;
+      RECT 31.1 2.84 31.3 3.25 ;
+      RECT 31.3 2.84 31.7 3.04 ;
+      RECT 36.5 2.84 36.7 3.25 ;
+      RECT 36.7 2.84 37.1 3.04 ;
+      RECT 38.6 2.84 40.3 3.04 ;
+      RECT 0.5 2.85 1.3 3.05 ;
+      RECT 0.5 3.05 4.1 3.25 ;
+      RECT 5.85 3.05 9.5 3.09 ;
+      RECT 11.25 3.05 14.9 3.09 ;
+      RECT 16.65 3.05 20.3 3.09 ;
+      RECT 22.05 3.05 25.7 3.09 ;
+      RECT 27.45 3.05 31.1 3.09 ;
+      RECT 32.85 3.05 36.5 3.09 ;
+      RECT 5.9 3.09 9.5 3.25 ;
+      RECT 11.3 3.09 14.9 3.25 ;
+      RECT 16.7 3.09 20.3 3.25 ;
+      RECT 22.1 3.09 25.7 3.25 ;
+      RECT 27.5 3.09 31.1 3.25 ;
+      RECT 32.9 3.09 36.5 3.25 ;
   END
 END dpe8_1
 
