@@ -95,6 +95,10 @@ step fill
 filler_placement $fill_cells
 check_placement -verbose
 
+# the platform's pdn.tcl connected the supplies of the cells placed then, and the fillers and decaps
+# came later
+global_connect
+
 # no clock_tree_synthesis, because in the Fendo netlist CLK drives only the phase generator, whose PH1D
 # buffer and PH2 tree are part of the netlist, and CTS would rebuild them blind to dpe8_1's CLK, which has
 # no Liberty. The kit block's CLK reaches 14 pins and is routed like every other net.

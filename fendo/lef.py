@@ -8,7 +8,7 @@ from fendo.finish import FinishError, ports_of, read_raw, region
 from fendo.nets import NetError, Nets
 from fendo.render import RenderError, outputs
 from fendo.tech import kit
-from fendo.tech.layers import METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL3, PR_BOUNDARY
+from fendo.tech.layers import METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL3, PR_BOUNDARY, VIA1, VIA2, nm
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -25,6 +25,16 @@ def rectangles(shapes):
                 raise LefError(f"{piece} is not a rectangle")
             boxes.append(piece.bbox())
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+
+def filled(obstruction, signal, rails, width, space, keep):
+    """Other nets' metal with every gap that no wire and its spacing fit in filled, except within keep of
+    a signal pin, so a router's via pad on the pin meets the same obstruction as before."""
+    gap = width + 2 * space
+    half = (gap - 1) // 2
+    closed = (obstruction + rails).sized(half).sized(-half)
+    fill = closed - obstruction - rails.sized(space) - signal.sized(keep)
+    return (obstruction + fill).merged()
 
 
 def um(value):
@@ -85,6 +95,23 @@ def write_lef(gds, cell_name, ports, output_pins):
         pinned[METAL1] += metal1
         pinned[METAL2] += metal2
     obstructions = {layer: region(layout, cell, layer) - pinned[layer] for layer in pinned}
+    rules = kit.rules()
+    grid = nm(rules["grid"])
+    signal = db.Region()
+    for name, (_, metal1, metal2) in pins.items():
+        if name not in POWER:
+            signal += metal1 + metal2
+    rails = db.Region()
+    for name in POWER:
+        if name in pins:
+            rails += pins[name][1]
+    # a via's cut lies on the pin, so its pad reaches at most the end enclosure past the pin's edge
+    reach = nm(rules["V1_c1"]) + grid
+    obstructions[METAL1] = filled(obstructions[METAL1], signal, rails, nm(rules["M1_a"]), nm(rules["M1_b"]),
+                                  nm(rules["M1_b"]) + reach)
+    obstructions[METAL2] = filled(obstructions[METAL2], signal, db.Region(), nm(rules["Mn_a"]), nm(rules["Mn_b"]),
+                                  nm(rules["Mn_b"]) + reach)
+    cuts = {"Via1": region(layout, cell, VIA1), "Via2": region(layout, cell, VIA2)}
 
     lines = [
         f"# {cell_name}: written by fendo.lef from the finished layout; do not edit",
@@ -120,7 +147,8 @@ def write_lef(gds, cell_name, ports, output_pins):
             port += ["      LAYER Metal2 ;", *rect_lines(rectangles(metal2), "        ")]
         lines += [f"  PIN {name}", *head, "    PORT", *port, "    END", f"  END {name}"]
     lines.append("  OBS")
-    for layer_name, shapes in (("Metal1", obstructions[METAL1]), ("Metal2", obstructions[METAL2]),
+    for layer_name, shapes in (("Metal1", obstructions[METAL1]), ("Via1", cuts["Via1"]),
+                               ("Metal2", obstructions[METAL2]), ("Via2", cuts["Via2"]),
                                ("Metal3", obstructions[METAL3])):
         if not shapes.is_empty():
             lines += [f"    LAYER {layer_name} ;", *rect_lines(rectangles(shapes), "      ")]

@@ -140,3 +140,44 @@ def test_two_pins_on_one_net_fail(tmp_path):
     path = edited(small_cell(tmp_path / "tiny.gds"), add_shapes((METAL1, db.Box(1000, 1500, 1200, 1600))))
     with pytest.raises(lef.LefError, match="shares its net"):
         lef.write_lef(path, "tiny", PORTS, ["Z"])
+
+
+def obstruction_rects(text, layer):
+    obstruction = text.split("  OBS\n")[1].split("  END\n")[0]
+    found = re.search(rf"    LAYER {layer} ;\n((?:      RECT .*\n)*)", obstruction)
+    return [line.strip() for line in found.group(1).splitlines()] if found else []
+
+
+def two_pieces(gap, layer=METAL1, y=(1000, 1400)):
+    return add_shapes((layer, db.Box(2000, y[0], 2300, y[1])), (layer, db.Box(2300 + gap, y[0], 2600 + gap, y[1])))
+
+
+@pytest.mark.parametrize("layer, name, fits", [(METAL1, "Metal1", 520), (METAL2, "Metal2", 620)])
+def test_gap_that_no_wire_fits_in_is_filled(tmp_path, layer, name, fits):
+    # a wire and its spacing on each side: 0.16 + 2 * 0.18 um on Metal1, 0.20 + 2 * 0.21 um on Metal2
+    narrow = edited(small_cell(tmp_path / "narrow.gds", width=4800), two_pieces(fits - 5, layer))
+    text = lef.write_lef(narrow, "tiny", PORTS, ["Z"])
+    assert f"RECT 2 1 {(2600 + fits - 5) / 1000:g} 1.4 ;" in "\n".join(obstruction_rects(text, name))
+
+    wide = edited(small_cell(tmp_path / "wide.gds", width=4800), two_pieces(fits, layer))
+    rects = obstruction_rects(lef.write_lef(wide, "tiny", PORTS, ["Z"]), name)
+    assert "RECT 2 1 2.3 1.4 ;" in "\n".join(rects)
+    assert f"RECT {(2300 + fits) / 1000:g} 1 {(2600 + fits) / 1000:g} 1.4 ;" in "\n".join(rects)
+
+
+def test_fill_keeps_clear_of_a_signal_pin(tmp_path):
+    # pieces on either side of Z's pin (x 1.2 to 1.46 um): the gap holds Z, so nothing is filled
+    # within the spacing and a via's end enclosure of it (0.18 + 0.05 + 0.005 um)
+    path = edited(small_cell(tmp_path / "tiny.gds", width=4800), add_shapes(
+        (METAL2, db.Box(800, 1000, 1100, 1400)), (METAL2, db.Box(1560, 1000, 1860, 1400))))
+    rects = obstruction_rects(lef.write_lef(path, "tiny", PORTS, ["Z"]), "Metal2")
+    assert rects == ["RECT 0.8 1 1.1 1.4 ;", "RECT 1.56 1 1.86 1.4 ;"]
+
+
+def test_cuts_are_obstructions_on_their_layers(tmp_path):
+    path = edited(small_cell(tmp_path / "tiny.gds", width=4800), add_shapes(
+        (VIA1, db.Box(2105, 1105, 2295, 1295)), (METAL2, db.Box(2000, 1000, 2400, 1400)),
+        (VIA2, db.Box(2105, 1105, 2295, 1295)), (METAL3, db.Box(2000, 1000, 2400, 1400))))
+    text = lef.write_lef(path, "tiny", PORTS, ["Z"])
+    assert obstruction_rects(text, "Via1") == ["RECT 2.105 1.105 2.295 1.295 ;"]
+    assert obstruction_rects(text, "Via2") == ["RECT 2.105 1.105 2.295 1.295 ;"]

@@ -142,47 +142,49 @@ MACRO dor8_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.55 0.68 2.85 0.98 ;
-      RECT 3.15 0.68 3.45 1.14 ;
-      RECT 3.75 0.68 4.05 0.99 ;
-      RECT 4.35 0.68 4.65 0.98 ;
-      RECT 4.95 0.68 5.25 0.98 ;
-      RECT 5.55 0.68 5.85 0.98 ;
-      RECT 6.15 0.68 6.45 0.99 ;
-      RECT 6.75 0.68 7.05 0.98 ;
-      RECT 1.95 0.69 2.25 0.99 ;
-      RECT 2.62 0.98 2.78 1.53 ;
-      RECT 4.42 0.98 4.58 1.39 ;
-      RECT 5.62 0.98 5.78 1.39 ;
-      RECT 6.82 0.98 6.98 1.55 ;
-      RECT 0.75 1.11 1.05 1.39 ;
-      RECT 3.22 1.14 3.38 1.39 ;
-      RECT 0.75 1.39 2.55 1.55 ;
-      RECT 2.55 1.39 2.62 1.83 ;
-      RECT 3.22 1.39 6.82 1.55 ;
-      RECT 2.62 1.53 2.85 1.83 ;
+      RECT 1.83 0.4 7.05 0.78 ;
+      RECT 1.95 0.78 7.05 0.98 ;
+      RECT 0.75 0.96 1.05 1.39 ;
+      RECT 1.95 0.98 6.98 1.39 ;
+      RECT 0.75 1.39 3.22 1.495 ;
+      RECT 3.22 1.39 6.98 1.55 ;
+      RECT 0.75 1.495 3.215 1.55 ;
       RECT 0.75 1.55 1.05 1.62 ;
-      RECT 1.35 2.8 1.65 3.1 ;
+      RECT 2.55 1.55 2.85 1.83 ;
+      RECT 1.35 2.8 1.65 3 ;
+      RECT 1.23 3 1.77 3.38 ;
+    LAYER Via1 ;
+      RECT 5.005 0.735 5.195 0.925 ;
+      RECT 2.005 0.745 2.195 0.935 ;
+      RECT 3.805 0.745 3.995 0.935 ;
+      RECT 6.205 0.745 6.395 0.935 ;
+      RECT 3.205 0.895 3.395 1.085 ;
+      RECT 0.805 1.375 0.995 1.565 ;
+      RECT 2.605 1.585 2.795 1.775 ;
+      RECT 1.405 2.855 1.595 3.045 ;
     LAYER Metal2 ;
       RECT 3.8 0.68 5.25 0.69 ;
       RECT 1.95 0.69 2.25 0.89 ;
       RECT 3.75 0.69 5.25 0.74 ;
-      RECT 6.15 0.69 6.45 0.99 ;
+      RECT 6.15 0.69 6.45 0.84 ;
       RECT 2.25 0.74 2.5 0.89 ;
-      RECT 3.75 0.74 4.95 0.88 ;
-      RECT 4.95 0.74 6.15 0.94 ;
-      RECT 3.15 0.84 3.45 0.99 ;
-      RECT 3.75 0.88 4.05 0.99 ;
+      RECT 3.75 0.74 6.15 0.84 ;
+      RECT 3.15 0.84 4.95 0.88 ;
+      RECT 4.95 0.84 6.15 0.94 ;
+      RECT 6.15 0.84 6.45 0.99 ;
+      RECT 3.15 0.88 3.8 0.99 ;
+      RECT 3.8 0.88 4.05 0.99 ;
       RECT 1.95 0.89 3.15 0.99 ;
       RECT 4.95 0.94 5.25 0.98 ;
-      RECT 2.3 0.99 3.15 1.09 ;
-      RECT 3.15 0.99 3.45 1.14 ;
+      RECT 2.3 0.99 3.8 1.09 ;
       RECT 3.8 0.99 4 1.78 ;
+      RECT 2.55 1.09 3.8 1.465 ;
       RECT 0.75 1.32 1.05 1.62 ;
-      RECT 2.55 1.53 2.85 1.58 ;
+      RECT 2.55 1.465 3.185 1.58 ;
       RECT 2.55 1.58 2.85 1.83 ;
       RECT 2.85 1.58 3.8 1.78 ;
-      RECT 0.8 1.62 1 2.85 ;
+      RECT 0.8 1.62 1 2.8 ;
+      RECT 0.8 2.8 1.305 2.85 ;
       RECT 1.35 2.8 1.65 3.1 ;
       RECT 0.8 2.85 1.35 3.05 ;
   END

@@ -373,368 +373,412 @@ MACRO dpe8_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.27 0.58 0.57 0.88 ;
-      RECT 2.67 0.58 2.97 0.88 ;
-      RECT 3.87 0.58 4.17 0.65 ;
-      RECT 4.47 0.58 4.77 0.88 ;
-      RECT 7.47 0.58 7.77 0.76 ;
-      RECT 12.27 0.58 12.57 0.76 ;
-      RECT 17.07 0.58 17.37 0.76 ;
-      RECT 21.87 0.58 22.17 0.76 ;
-      RECT 26.67 0.58 26.97 0.76 ;
-      RECT 31.47 0.58 31.77 0.76 ;
-      RECT 2.07 0.63 2.37 0.99 ;
-      RECT 5.67 0.63 5.97 0.99 ;
-      RECT 10.47 0.63 10.77 0.99 ;
-      RECT 15.27 0.63 15.57 0.99 ;
-      RECT 20.07 0.63 20.37 0.99 ;
-      RECT 24.87 0.63 25.17 0.99 ;
-      RECT 29.67 0.63 29.97 0.99 ;
-      RECT 34.47 0.63 34.77 0.99 ;
-      RECT 3.87 0.65 4.47 0.81 ;
-      RECT 6.34 0.65 6.8 0.99 ;
-      RECT 11.14 0.65 11.6 0.99 ;
-      RECT 15.94 0.65 16.4 0.99 ;
-      RECT 20.74 0.65 21.2 0.99 ;
-      RECT 25.54 0.65 26 0.99 ;
-      RECT 30.34 0.65 30.8 0.99 ;
-      RECT 5.07 0.69 5.67 0.99 ;
-      RECT 6.27 0.69 6.34 0.99 ;
-      RECT 9.27 0.69 9.57 0.99 ;
-      RECT 9.87 0.69 10.47 0.99 ;
-      RECT 11.07 0.69 11.14 0.99 ;
-      RECT 14.07 0.69 14.37 0.99 ;
-      RECT 14.67 0.69 15.27 0.99 ;
-      RECT 15.87 0.69 15.94 0.99 ;
-      RECT 18.87 0.69 19.17 0.99 ;
-      RECT 19.47 0.69 20.07 0.99 ;
-      RECT 20.67 0.69 20.74 0.99 ;
-      RECT 23.67 0.69 23.97 0.99 ;
-      RECT 24.27 0.69 24.87 0.99 ;
-      RECT 25.47 0.69 25.54 0.99 ;
-      RECT 28.47 0.69 28.77 0.99 ;
-      RECT 29.07 0.69 29.67 0.99 ;
-      RECT 30.27 0.69 30.34 0.99 ;
-      RECT 33.27 0.69 33.57 0.99 ;
-      RECT 33.87 0.69 34.47 0.99 ;
-      RECT 35.07 0.69 35.37 0.7 ;
-      RECT 35.67 0.69 35.97 0.99 ;
-      RECT 35.07 0.7 35.67 0.86 ;
-      RECT 7.24 0.76 7.77 0.88 ;
-      RECT 12.04 0.76 12.57 0.88 ;
-      RECT 16.84 0.76 17.37 0.88 ;
-      RECT 21.64 0.76 22.17 0.88 ;
-      RECT 26.44 0.76 26.97 0.88 ;
-      RECT 31.24 0.76 31.77 0.88 ;
-      RECT 3.87 0.81 4.17 0.88 ;
-      RECT 35.07 0.86 35.37 0.99 ;
-      RECT 0.34 0.88 0.5 1.11 ;
-      RECT 7.24 0.88 7.7 0.92 ;
-      RECT 12.04 0.88 12.5 0.92 ;
-      RECT 16.84 0.88 17.3 0.92 ;
-      RECT 21.64 0.88 22.1 0.92 ;
-      RECT 26.44 0.88 26.9 0.92 ;
-      RECT 31.24 0.88 31.7 0.92 ;
-      RECT 7.24 0.92 7.4 1.18 ;
-      RECT 12.04 0.92 12.2 1.18 ;
-      RECT 16.84 0.92 17 1.18 ;
-      RECT 21.64 0.92 21.8 1.18 ;
-      RECT 26.44 0.92 26.6 1.18 ;
-      RECT 31.24 0.92 31.4 1.18 ;
-      RECT 5.74 0.99 5.9 1.32 ;
-      RECT 6.64 0.99 6.8 2.47 ;
-      RECT 10.54 0.99 10.7 1.32 ;
-      RECT 11.44 0.99 11.6 2.47 ;
-      RECT 15.34 0.99 15.5 1.32 ;
-      RECT 16.24 0.99 16.4 2.47 ;
-      RECT 20.14 0.99 20.3 1.32 ;
-      RECT 21.04 0.99 21.2 2.47 ;
-      RECT 24.94 0.99 25.1 1.32 ;
-      RECT 25.84 0.99 26 2.47 ;
-      RECT 29.74 0.99 29.9 1.32 ;
-      RECT 30.64 0.99 30.8 2.47 ;
-      RECT 0.34 1.11 0.57 1.34 ;
-      RECT 0.57 1.11 0.87 1.41 ;
-      RECT 8.07 1.11 8.37 1.41 ;
-      RECT 12.87 1.11 13.17 1.41 ;
-      RECT 17.67 1.11 17.97 1.41 ;
-      RECT 22.47 1.11 22.77 1.41 ;
-      RECT 27.27 1.11 27.57 1.41 ;
-      RECT 32.07 1.11 32.37 1.41 ;
-      RECT 7.24 1.18 8.07 1.34 ;
-      RECT 12.04 1.18 12.87 1.34 ;
-      RECT 16.84 1.18 17.67 1.34 ;
-      RECT 21.64 1.18 22.47 1.34 ;
-      RECT 26.44 1.18 27.27 1.34 ;
-      RECT 31.24 1.18 32.07 1.34 ;
-      RECT 5.74 1.32 5.97 1.55 ;
-      RECT 5.97 1.32 6.27 1.62 ;
-      RECT 10.54 1.32 10.77 1.55 ;
-      RECT 10.77 1.32 11.07 1.62 ;
-      RECT 15.34 1.32 15.57 1.55 ;
-      RECT 15.57 1.32 15.87 1.62 ;
-      RECT 20.14 1.32 20.37 1.55 ;
-      RECT 20.37 1.32 20.67 1.62 ;
-      RECT 24.94 1.32 25.17 1.55 ;
-      RECT 25.17 1.32 25.47 1.62 ;
-      RECT 29.74 1.32 29.97 1.55 ;
-      RECT 29.97 1.32 30.27 1.62 ;
+      RECT 0.27 0.4 0.57 0.88 ;
+      RECT 0.57 0.4 0.69 1.41 ;
+      RECT 2.07 0.4 3.09 0.78 ;
+      RECT 3.75 0.4 6.8 0.76 ;
+      RECT 7.47 0.4 7.89 0.88 ;
+      RECT 9.27 0.4 11.6 0.76 ;
+      RECT 12.27 0.4 12.69 1.34 ;
+      RECT 14.07 0.4 16.4 0.76 ;
+      RECT 17.07 0.4 17.49 1.34 ;
+      RECT 18.87 0.4 21.2 0.76 ;
+      RECT 21.87 0.4 22.29 1.34 ;
+      RECT 23.67 0.4 26 0.76 ;
+      RECT 26.67 0.4 27.09 1.34 ;
+      RECT 28.47 0.4 30.8 0.76 ;
+      RECT 31.47 0.4 31.89 1.34 ;
+      RECT 33.27 0.4 36.09 0.78 ;
+      RECT 3.75 0.76 7.47 0.78 ;
+      RECT 9.27 0.76 12.27 0.99 ;
+      RECT 14.07 0.76 17.07 0.99 ;
+      RECT 18.87 0.76 21.87 0.99 ;
+      RECT 23.67 0.76 26.67 0.99 ;
+      RECT 28.47 0.76 31.47 0.99 ;
+      RECT 2.07 0.78 2.37 0.99 ;
+      RECT 2.37 0.78 2.97 0.88 ;
+      RECT 3.87 0.78 7.47 0.825 ;
+      RECT 33.27 0.78 35.67 0.925 ;
+      RECT 35.67 0.78 35.97 0.99 ;
+      RECT 3.87 0.825 4.17 0.88 ;
+      RECT 4.47 0.825 4.77 0.88 ;
+      RECT 4.785 0.825 7.47 0.88 ;
+      RECT 0.34 0.88 0.57 1.34 ;
+      RECT 5.07 0.88 5.74 0.99 ;
+      RECT 5.74 0.88 7.89 1.34 ;
+      RECT 33.27 0.925 35.07 0.935 ;
+      RECT 35.07 0.925 35.37 0.99 ;
+      RECT 33.27 0.935 34.77 0.99 ;
+      RECT 0.69 0.96 0.87 1.41 ;
+      RECT 7.89 0.96 8.07 1.34 ;
+      RECT 8.07 0.96 8.37 1.41 ;
+      RECT 12.69 0.96 12.87 1.34 ;
+      RECT 12.87 0.96 13.17 1.41 ;
+      RECT 17.49 0.96 17.67 1.34 ;
+      RECT 17.67 0.96 17.97 1.41 ;
+      RECT 22.29 0.96 22.47 1.34 ;
+      RECT 22.47 0.96 22.77 1.41 ;
+      RECT 27.09 0.96 27.27 1.34 ;
+      RECT 27.27 0.96 27.57 1.41 ;
+      RECT 31.89 0.96 32.07 1.34 ;
+      RECT 32.07 0.96 32.37 1.41 ;
+      RECT 10.54 0.99 12.27 1.34 ;
+      RECT 15.34 0.99 17.07 1.34 ;
+      RECT 20.14 0.99 21.87 1.34 ;
+      RECT 24.94 0.99 26.67 1.34 ;
+      RECT 29.74 0.99 31.47 1.34 ;
+      RECT 5.74 1.34 6.8 1.53 ;
+      RECT 10.54 1.34 10.77 1.55 ;
+      RECT 10.77 1.34 11.44 1.62 ;
+      RECT 11.44 1.34 11.6 2.4 ;
+      RECT 15.34 1.34 15.57 1.55 ;
+      RECT 15.57 1.34 16.24 1.62 ;
+      RECT 16.24 1.34 16.4 2.4 ;
+      RECT 20.14 1.34 20.37 1.55 ;
+      RECT 20.37 1.34 21.04 1.62 ;
+      RECT 21.04 1.34 21.2 2.4 ;
+      RECT 24.94 1.34 25.17 1.55 ;
+      RECT 25.17 1.34 25.84 1.62 ;
+      RECT 25.84 1.34 26 2.4 ;
+      RECT 29.74 1.34 29.97 1.55 ;
+      RECT 29.97 1.34 30.64 1.62 ;
+      RECT 30.64 1.34 30.8 2.4 ;
       RECT 2.37 1.53 2.67 2.23 ;
-      RECT 5.07 1.53 5.37 1.83 ;
-      RECT 9.57 1.74 9.87 2.04 ;
-      RECT 14.37 1.74 14.67 2.04 ;
-      RECT 19.17 1.74 19.47 2.04 ;
-      RECT 23.97 1.74 24.27 2.04 ;
-      RECT 28.77 1.74 29.07 2.04 ;
-      RECT 33.57 1.74 33.87 2.04 ;
-      RECT 9.87 1.81 10.1 1.95 ;
-      RECT 14.67 1.81 14.9 1.95 ;
-      RECT 19.47 1.81 19.7 1.95 ;
-      RECT 24.27 1.81 24.5 1.95 ;
-      RECT 29.07 1.81 29.3 1.95 ;
+      RECT 5.07 1.53 6.8 1.55 ;
+      RECT 5.07 1.55 5.37 1.83 ;
+      RECT 5.97 1.55 6.8 1.62 ;
+      RECT 6.64 1.62 6.8 2.4 ;
+      RECT 9.57 1.74 9.87 2.25 ;
+      RECT 14.37 1.74 14.67 2.25 ;
+      RECT 19.17 1.74 19.47 2.25 ;
+      RECT 23.97 1.74 24.27 2.25 ;
+      RECT 28.77 1.74 29.07 2.25 ;
+      RECT 33.57 1.74 33.87 2.25 ;
+      RECT 9.87 1.81 10.17 2.25 ;
+      RECT 14.67 1.81 14.97 2.25 ;
+      RECT 19.47 1.81 19.77 2.25 ;
+      RECT 24.27 1.81 24.57 2.25 ;
+      RECT 29.07 1.81 29.37 2.25 ;
       RECT 33.87 1.81 34.1 1.95 ;
-      RECT 5.14 1.83 5.3 2.23 ;
-      RECT 9.87 1.95 10.17 2.25 ;
-      RECT 14.67 1.95 14.97 2.25 ;
-      RECT 19.47 1.95 19.77 2.25 ;
-      RECT 24.27 1.95 24.57 2.25 ;
-      RECT 29.07 1.95 29.37 2.25 ;
+      RECT 5.07 1.83 5.3 2.16 ;
       RECT 33.87 1.95 34.17 2.25 ;
-      RECT 4.47 2.16 4.77 2.23 ;
+      RECT 4.47 2.16 4.77 2.46 ;
+      RECT 4.77 2.16 5.3 2.39 ;
       RECT 35.37 2.16 35.67 2.46 ;
       RECT 2.14 2.23 2.67 2.44 ;
-      RECT 4.47 2.23 4.77 2.46 ;
-      RECT 4.77 2.23 5.3 2.39 ;
-      RECT 0.57 2.37 0.87 2.67 ;
+      RECT 0.57 2.37 0.69 3.38 ;
+      RECT 0.69 2.37 0.87 2.82 ;
       RECT 9.27 2.37 9.57 2.7 ;
       RECT 14.07 2.37 14.37 2.7 ;
       RECT 18.87 2.37 19.17 2.7 ;
       RECT 23.67 2.37 23.97 2.7 ;
       RECT 28.47 2.37 28.77 2.7 ;
       RECT 33.27 2.37 33.57 2.7 ;
-      RECT 5.97 2.4 6.27 2.7 ;
-      RECT 10.77 2.4 11.07 2.7 ;
-      RECT 15.57 2.4 15.87 2.7 ;
-      RECT 20.37 2.4 20.67 2.7 ;
-      RECT 25.17 2.4 25.47 2.7 ;
-      RECT 29.97 2.4 30.27 2.7 ;
+      RECT 5.97 2.4 6.8 2.63 ;
+      RECT 10.77 2.4 11.6 2.63 ;
+      RECT 15.57 2.4 16.4 2.63 ;
+      RECT 20.37 2.4 21.2 2.63 ;
+      RECT 25.17 2.4 26 2.63 ;
+      RECT 29.97 2.4 30.8 2.63 ;
       RECT 0.34 2.44 0.57 2.8 ;
       RECT 2.14 2.44 2.9 2.63 ;
-      RECT 5.74 2.44 5.97 2.58 ;
-      RECT 10.54 2.44 10.77 2.58 ;
-      RECT 15.34 2.44 15.57 2.58 ;
-      RECT 20.14 2.44 20.37 2.58 ;
-      RECT 24.94 2.44 25.17 2.58 ;
-      RECT 29.74 2.44 29.97 2.58 ;
+      RECT 5.67 2.44 5.97 2.63 ;
+      RECT 10.47 2.44 10.77 2.63 ;
+      RECT 15.27 2.44 15.57 2.63 ;
+      RECT 20.07 2.44 20.37 2.63 ;
+      RECT 24.87 2.44 25.17 2.63 ;
+      RECT 29.67 2.44 29.97 2.63 ;
       RECT 35.44 2.46 35.67 2.65 ;
-      RECT 6.64 2.47 6.87 2.63 ;
+      RECT 6.8 2.47 6.87 2.63 ;
       RECT 6.87 2.47 7.1 2.7 ;
-      RECT 11.44 2.47 11.67 2.63 ;
+      RECT 11.6 2.47 11.67 2.63 ;
       RECT 11.67 2.47 11.9 2.7 ;
-      RECT 16.24 2.47 16.47 2.63 ;
+      RECT 16.4 2.47 16.47 2.63 ;
       RECT 16.47 2.47 16.7 2.7 ;
-      RECT 21.04 2.47 21.27 2.63 ;
+      RECT 21.2 2.47 21.27 2.63 ;
       RECT 21.27 2.47 21.5 2.7 ;
-      RECT 25.84 2.47 26.07 2.63 ;
+      RECT 26 2.47 26.07 2.63 ;
       RECT 26.07 2.47 26.3 2.7 ;
-      RECT 30.64 2.47 30.87 2.63 ;
+      RECT 30.8 2.47 30.87 2.63 ;
       RECT 30.87 2.47 31.1 2.7 ;
-      RECT 5.67 2.58 5.97 2.88 ;
-      RECT 10.47 2.58 10.77 2.88 ;
-      RECT 15.27 2.58 15.57 2.88 ;
-      RECT 20.07 2.58 20.37 2.88 ;
-      RECT 24.87 2.58 25.17 2.88 ;
-      RECT 29.67 2.58 29.97 2.88 ;
-      RECT 2.74 2.63 2.9 2.86 ;
-      RECT 35.44 2.65 35.9 3.03 ;
-      RECT 6.87 2.7 7.17 3.1 ;
-      RECT 11.67 2.7 11.97 3.1 ;
-      RECT 16.47 2.7 16.77 3.1 ;
-      RECT 21.27 2.7 21.57 3.1 ;
-      RECT 26.07 2.7 26.37 3.1 ;
-      RECT 30.87 2.7 31.17 3.1 ;
-      RECT 3.27 2.79 3.57 3.09 ;
-      RECT 0.27 2.8 0.57 3.1 ;
-      RECT 35.07 2.8 35.44 3.03 ;
-      RECT 2.74 2.86 3.27 3.02 ;
-      RECT 35.07 3.03 35.37 3.1 ;
+      RECT 2.74 2.63 2.9 2.855 ;
+      RECT 5.67 2.63 6.845 2.695 ;
+      RECT 10.47 2.63 11.645 2.695 ;
+      RECT 15.27 2.63 16.445 2.695 ;
+      RECT 20.07 2.63 21.245 2.695 ;
+      RECT 24.87 2.63 26.045 2.695 ;
+      RECT 29.67 2.63 30.845 2.695 ;
+      RECT 35.44 2.65 35.9 2.8 ;
+      RECT 5.67 2.695 6.87 2.82 ;
+      RECT 10.47 2.695 11.67 2.82 ;
+      RECT 15.27 2.695 16.47 2.82 ;
+      RECT 20.07 2.695 21.27 2.82 ;
+      RECT 24.87 2.695 26.07 2.82 ;
+      RECT 29.67 2.695 30.87 2.82 ;
+      RECT 6.87 2.7 7.17 2.82 ;
+      RECT 11.67 2.7 11.97 2.82 ;
+      RECT 16.47 2.7 16.77 2.82 ;
+      RECT 21.27 2.7 21.57 2.82 ;
+      RECT 26.07 2.7 26.37 2.82 ;
+      RECT 30.87 2.7 31.17 2.82 ;
+      RECT 3.27 2.79 3.57 3 ;
+      RECT 0.27 2.8 0.57 3.38 ;
+      RECT 35.07 2.8 35.37 3 ;
+      RECT 35.37 2.8 35.9 3.03 ;
+      RECT 5.67 2.82 6.09 2.88 ;
+      RECT 6.75 2.82 7.17 3.22 ;
+      RECT 10.47 2.82 10.89 2.88 ;
+      RECT 11.55 2.82 11.97 3.22 ;
+      RECT 15.27 2.82 15.69 2.88 ;
+      RECT 16.35 2.82 16.77 3.22 ;
+      RECT 20.07 2.82 20.49 2.88 ;
+      RECT 21.15 2.82 21.57 3.22 ;
+      RECT 24.87 2.82 25.29 2.88 ;
+      RECT 25.95 2.82 26.37 3.22 ;
+      RECT 29.67 2.82 30.09 2.88 ;
+      RECT 30.75 2.82 31.17 3.22 ;
+      RECT 2.55 2.855 3.27 3.02 ;
+      RECT 5.74 2.88 6.09 3.04 ;
+      RECT 10.54 2.88 10.89 3.04 ;
+      RECT 15.34 2.88 15.69 3.04 ;
+      RECT 20.14 2.88 20.49 3.04 ;
+      RECT 24.94 2.88 25.29 3.04 ;
+      RECT 29.74 2.88 30.09 3.04 ;
+      RECT 3.27 3 3.69 3.38 ;
+      RECT 34.95 3 35.37 3.38 ;
+      RECT 6.75 3.22 7.36 3.38 ;
+      RECT 11.55 3.22 12.16 3.38 ;
+      RECT 16.35 3.22 16.96 3.38 ;
+      RECT 21.15 3.22 21.76 3.38 ;
+      RECT 25.95 3.22 26.56 3.38 ;
+      RECT 30.75 3.22 31.36 3.38 ;
+    LAYER Via1 ;
+      RECT 2.725 0.635 2.915 0.825 ;
+      RECT 3.925 0.635 4.115 0.825 ;
+      RECT 1.525 0.745 1.715 0.935 ;
+      RECT 2.125 0.745 2.315 0.935 ;
+      RECT 9.325 0.745 9.515 0.935 ;
+      RECT 14.125 0.745 14.315 0.935 ;
+      RECT 18.925 0.745 19.115 0.935 ;
+      RECT 23.725 0.745 23.915 0.935 ;
+      RECT 28.525 0.745 28.715 0.935 ;
+      RECT 33.325 0.745 33.515 0.935 ;
+      RECT 0.625 1.165 0.815 1.355 ;
+      RECT 8.125 1.165 8.315 1.355 ;
+      RECT 12.925 1.165 13.115 1.355 ;
+      RECT 17.725 1.165 17.915 1.355 ;
+      RECT 22.525 1.165 22.715 1.355 ;
+      RECT 27.325 1.165 27.515 1.355 ;
+      RECT 32.125 1.165 32.315 1.355 ;
+      RECT 36.625 1.165 36.815 1.355 ;
+      RECT 6.025 1.375 6.215 1.565 ;
+      RECT 10.825 1.375 11.015 1.565 ;
+      RECT 15.625 1.375 15.815 1.565 ;
+      RECT 20.425 1.375 20.615 1.565 ;
+      RECT 25.225 1.375 25.415 1.565 ;
+      RECT 30.025 1.375 30.215 1.565 ;
+      RECT 35.425 1.375 35.615 1.565 ;
+      RECT 2.425 1.585 2.615 1.775 ;
+      RECT 3.025 1.795 3.215 1.985 ;
+      RECT 7.225 1.795 7.415 1.985 ;
+      RECT 9.625 1.795 9.815 1.985 ;
+      RECT 12.025 1.795 12.215 1.985 ;
+      RECT 14.425 1.795 14.615 1.985 ;
+      RECT 16.825 1.795 17.015 1.985 ;
+      RECT 19.225 1.795 19.415 1.985 ;
+      RECT 21.625 1.795 21.815 1.985 ;
+      RECT 24.025 1.795 24.215 1.985 ;
+      RECT 26.425 1.795 26.615 1.985 ;
+      RECT 28.825 1.795 29.015 1.985 ;
+      RECT 31.225 1.795 31.415 1.985 ;
+      RECT 33.625 1.795 33.815 1.985 ;
+      RECT 3.925 2.215 4.115 2.405 ;
+      RECT 4.525 2.215 4.715 2.405 ;
+      RECT 34.825 2.215 35.015 2.405 ;
+      RECT 0.625 2.425 0.815 2.615 ;
+      RECT 1.525 2.455 1.715 2.645 ;
+      RECT 6.025 2.455 6.215 2.645 ;
+      RECT 9.325 2.455 9.515 2.645 ;
+      RECT 10.825 2.455 11.015 2.645 ;
+      RECT 14.125 2.455 14.315 2.645 ;
+      RECT 15.625 2.455 15.815 2.645 ;
+      RECT 18.925 2.455 19.115 2.645 ;
+      RECT 20.425 2.455 20.615 2.645 ;
+      RECT 23.725 2.455 23.915 2.645 ;
+      RECT 25.225 2.455 25.415 2.645 ;
+      RECT 28.525 2.455 28.715 2.645 ;
+      RECT 30.025 2.455 30.215 2.645 ;
+      RECT 33.325 2.455 33.515 2.645 ;
+      RECT 36.625 2.455 36.815 2.645 ;
+      RECT 6.925 2.855 7.115 3.045 ;
+      RECT 11.725 2.855 11.915 3.045 ;
+      RECT 16.525 2.855 16.715 3.045 ;
+      RECT 21.325 2.855 21.515 3.045 ;
+      RECT 26.125 2.855 26.315 3.045 ;
+      RECT 30.925 2.855 31.115 3.045 ;
     LAYER Metal2 ;
       RECT 6.32 0.53 6.82 0.63 ;
-      RECT 7.52 0.53 9.27 0.63 ;
-      RECT 9.27 0.53 9.52 0.63 ;
+      RECT 7.52 0.53 9.52 0.63 ;
       RECT 11.12 0.53 11.62 0.63 ;
-      RECT 12.32 0.53 14.07 0.63 ;
-      RECT 14.07 0.53 14.32 0.63 ;
+      RECT 12.32 0.53 14.32 0.63 ;
       RECT 15.92 0.53 16.42 0.63 ;
-      RECT 17.12 0.53 18.87 0.63 ;
-      RECT 18.87 0.53 19.12 0.63 ;
+      RECT 17.12 0.53 19.12 0.63 ;
       RECT 20.72 0.53 21.22 0.63 ;
-      RECT 21.92 0.53 23.67 0.63 ;
-      RECT 23.67 0.53 23.92 0.63 ;
+      RECT 21.92 0.53 23.92 0.63 ;
       RECT 25.52 0.53 26.02 0.63 ;
-      RECT 26.72 0.53 28.47 0.63 ;
-      RECT 28.47 0.53 28.72 0.63 ;
+      RECT 26.72 0.53 28.72 0.63 ;
       RECT 30.32 0.53 30.82 0.63 ;
-      RECT 31.52 0.53 33.27 0.63 ;
-      RECT 33.27 0.53 33.52 0.63 ;
+      RECT 31.52 0.53 33.52 0.63 ;
       RECT 2.67 0.58 2.97 0.63 ;
-      RECT 3.87 0.58 4.17 0.88 ;
-      RECT 2.67 0.63 3.87 0.83 ;
+      RECT 3.87 0.58 4.17 0.69 ;
+      RECT 2.67 0.63 3.87 0.69 ;
       RECT 6.02 0.63 9.27 0.73 ;
-      RECT 9.27 0.63 9.57 0.99 ;
+      RECT 9.27 0.63 9.52 1.58 ;
+      RECT 9.52 0.63 9.57 0.99 ;
       RECT 9.57 0.63 9.82 0.94 ;
       RECT 10.82 0.63 14.07 0.73 ;
-      RECT 14.07 0.63 14.37 0.99 ;
+      RECT 14.07 0.63 14.32 1.58 ;
+      RECT 14.32 0.63 14.37 0.99 ;
       RECT 14.37 0.63 14.62 0.94 ;
       RECT 15.62 0.63 18.87 0.73 ;
-      RECT 18.87 0.63 19.17 0.99 ;
+      RECT 18.87 0.63 19.12 1.58 ;
+      RECT 19.12 0.63 19.17 0.99 ;
       RECT 19.17 0.63 19.42 0.94 ;
       RECT 20.42 0.63 23.67 0.73 ;
-      RECT 23.67 0.63 23.97 0.99 ;
+      RECT 23.67 0.63 23.92 1.58 ;
+      RECT 23.92 0.63 23.97 0.99 ;
       RECT 23.97 0.63 24.22 0.94 ;
       RECT 25.22 0.63 28.47 0.73 ;
-      RECT 28.47 0.63 28.77 0.99 ;
+      RECT 28.47 0.63 28.72 1.58 ;
+      RECT 28.72 0.63 28.77 0.99 ;
       RECT 28.77 0.63 29.02 0.94 ;
       RECT 30.02 0.63 33.27 0.73 ;
-      RECT 33.27 0.63 33.57 0.99 ;
+      RECT 33.27 0.63 33.52 1.58 ;
+      RECT 33.52 0.63 33.57 0.99 ;
       RECT 33.57 0.63 33.82 0.94 ;
-      RECT 2.07 0.69 2.37 0.99 ;
-      RECT 6.02 0.73 6.22 1.32 ;
-      RECT 6.22 0.73 7.72 0.83 ;
-      RECT 10.82 0.73 11.02 1.32 ;
-      RECT 11.02 0.73 12.52 0.83 ;
-      RECT 15.62 0.73 15.82 1.32 ;
-      RECT 15.82 0.73 17.32 0.83 ;
-      RECT 20.42 0.73 20.62 1.32 ;
-      RECT 20.62 0.73 22.12 0.83 ;
-      RECT 25.22 0.73 25.42 1.32 ;
-      RECT 25.42 0.73 26.92 0.83 ;
-      RECT 30.02 0.73 30.22 1.32 ;
-      RECT 30.22 0.73 31.72 0.83 ;
-      RECT 2.67 0.83 3.52 0.88 ;
-      RECT 2.12 0.99 2.32 1.37 ;
+      RECT 2.07 0.69 3.87 0.83 ;
+      RECT 3.87 0.69 4.17 0.88 ;
+      RECT 6.02 0.73 8.405 1.16 ;
+      RECT 10.82 0.73 13.205 1.16 ;
+      RECT 15.62 0.73 18.005 1.16 ;
+      RECT 20.42 0.73 22.805 1.16 ;
+      RECT 25.22 0.73 27.605 1.16 ;
+      RECT 30.02 0.73 32.405 1.16 ;
+      RECT 2.07 0.83 3.825 0.88 ;
+      RECT 2.07 0.88 2.62 0.99 ;
+      RECT 2.12 0.99 2.62 1.055 ;
+      RECT 2.12 1.055 2.32 1.37 ;
+      RECT 2.335 1.055 2.62 1.37 ;
       RECT 0.57 1.11 0.87 1.41 ;
-      RECT 8.07 1.11 8.37 1.41 ;
-      RECT 12.87 1.11 13.17 1.41 ;
-      RECT 17.67 1.11 17.97 1.41 ;
-      RECT 22.47 1.11 22.77 1.41 ;
-      RECT 27.27 1.11 27.57 1.41 ;
-      RECT 32.07 1.11 32.37 1.41 ;
       RECT 0.87 1.16 1.12 1.41 ;
-      RECT 6.62 1.16 8.07 1.36 ;
-      RECT 8.37 1.16 8.62 1.41 ;
-      RECT 11.42 1.16 12.87 1.36 ;
-      RECT 13.17 1.16 13.42 1.41 ;
-      RECT 16.22 1.16 17.67 1.36 ;
-      RECT 17.97 1.16 18.22 1.41 ;
-      RECT 21.02 1.16 22.47 1.36 ;
-      RECT 22.77 1.16 23.02 1.41 ;
-      RECT 25.82 1.16 27.27 1.36 ;
-      RECT 27.57 1.16 27.82 1.41 ;
-      RECT 30.62 1.16 32.07 1.36 ;
-      RECT 32.37 1.16 32.62 1.41 ;
-      RECT 5.97 1.32 6.27 1.62 ;
-      RECT 10.77 1.32 11.07 1.62 ;
-      RECT 15.57 1.32 15.87 1.62 ;
-      RECT 20.37 1.32 20.67 1.62 ;
-      RECT 25.17 1.32 25.47 1.62 ;
-      RECT 29.97 1.32 30.27 1.62 ;
-      RECT 6.62 1.36 6.82 2.2 ;
-      RECT 11.42 1.36 11.62 2.2 ;
-      RECT 16.22 1.36 16.42 2.2 ;
-      RECT 21.02 1.36 21.22 2.2 ;
-      RECT 25.82 1.36 26.02 2.2 ;
-      RECT 30.62 1.36 30.82 2.2 ;
+      RECT 6.02 1.16 8.07 1.32 ;
+      RECT 8.07 1.16 8.42 1.41 ;
+      RECT 8.42 1.16 8.62 1.58 ;
+      RECT 10.82 1.16 12.87 1.32 ;
+      RECT 12.87 1.16 13.22 1.41 ;
+      RECT 13.22 1.16 13.42 1.58 ;
+      RECT 15.62 1.16 17.67 1.32 ;
+      RECT 17.67 1.16 18.02 1.41 ;
+      RECT 18.02 1.16 18.22 1.58 ;
+      RECT 20.42 1.16 22.47 1.32 ;
+      RECT 22.47 1.16 22.82 1.41 ;
+      RECT 22.82 1.16 23.02 1.58 ;
+      RECT 25.22 1.16 27.27 1.32 ;
+      RECT 27.27 1.16 27.62 1.41 ;
+      RECT 27.62 1.16 27.82 1.58 ;
+      RECT 30.02 1.16 32.07 1.32 ;
+      RECT 32.07 1.16 32.42 1.41 ;
+      RECT 32.42 1.16 32.62 1.58 ;
+      RECT 5.97 1.32 8.07 1.36 ;
+      RECT 10.77 1.32 12.87 1.36 ;
+      RECT 15.57 1.32 17.67 1.36 ;
+      RECT 20.37 1.32 22.47 1.36 ;
+      RECT 25.17 1.32 27.27 1.36 ;
+      RECT 29.97 1.32 32.07 1.36 ;
+      RECT 5.97 1.36 6.82 1.62 ;
+      RECT 10.77 1.36 11.62 1.62 ;
+      RECT 15.57 1.36 16.42 1.62 ;
+      RECT 20.37 1.36 21.22 1.62 ;
+      RECT 25.17 1.36 26.02 1.62 ;
+      RECT 29.97 1.36 30.82 1.62 ;
       RECT 2.12 1.37 2.37 1.57 ;
       RECT 2.37 1.37 2.62 1.53 ;
-      RECT 0.92 1.41 1.12 2.37 ;
-      RECT 8.42 1.41 8.62 1.58 ;
-      RECT 13.22 1.41 13.42 1.58 ;
-      RECT 18.02 1.41 18.22 1.58 ;
-      RECT 22.82 1.41 23.02 1.58 ;
-      RECT 27.62 1.41 27.82 1.58 ;
-      RECT 32.42 1.41 32.62 1.58 ;
+      RECT 0.92 1.41 1.12 3.05 ;
       RECT 2.37 1.53 2.67 1.83 ;
-      RECT 8.42 1.58 9.32 1.78 ;
-      RECT 9.32 1.58 9.52 1.74 ;
-      RECT 13.22 1.58 14.12 1.78 ;
-      RECT 14.12 1.58 14.32 1.74 ;
-      RECT 18.02 1.58 18.92 1.78 ;
-      RECT 18.92 1.58 19.12 1.74 ;
-      RECT 22.82 1.58 23.72 1.78 ;
-      RECT 23.72 1.58 23.92 1.74 ;
-      RECT 27.62 1.58 28.52 1.78 ;
-      RECT 28.52 1.58 28.72 1.74 ;
-      RECT 32.42 1.58 33.32 1.78 ;
-      RECT 33.32 1.58 33.52 1.74 ;
-      RECT 9.32 1.74 9.57 1.99 ;
-      RECT 9.57 1.74 9.87 2.04 ;
-      RECT 14.12 1.74 14.37 1.99 ;
-      RECT 14.37 1.74 14.67 2.04 ;
-      RECT 18.92 1.74 19.17 1.99 ;
-      RECT 19.17 1.74 19.47 2.04 ;
-      RECT 23.72 1.74 23.97 1.99 ;
-      RECT 23.97 1.74 24.27 2.04 ;
-      RECT 28.52 1.74 28.77 1.99 ;
-      RECT 28.77 1.74 29.07 2.04 ;
-      RECT 33.32 1.74 33.57 1.99 ;
-      RECT 33.57 1.74 33.87 2.04 ;
+      RECT 8.42 1.58 9.165 1.78 ;
+      RECT 9.165 1.58 9.52 2.04 ;
+      RECT 13.22 1.58 13.965 1.78 ;
+      RECT 13.965 1.58 14.32 2.04 ;
+      RECT 18.02 1.58 18.765 1.78 ;
+      RECT 18.765 1.58 19.12 2.04 ;
+      RECT 22.82 1.58 23.565 1.78 ;
+      RECT 23.565 1.58 23.92 2.04 ;
+      RECT 27.62 1.58 28.365 1.78 ;
+      RECT 28.365 1.58 28.72 2.04 ;
+      RECT 32.42 1.58 33.165 1.78 ;
+      RECT 33.165 1.58 33.52 2.04 ;
+      RECT 6.02 1.62 6.82 2.2 ;
+      RECT 10.82 1.62 11.62 2.2 ;
+      RECT 15.62 1.62 16.42 2.2 ;
+      RECT 20.42 1.62 21.22 2.2 ;
+      RECT 25.22 1.62 26.02 2.2 ;
+      RECT 30.02 1.62 30.82 2.2 ;
+      RECT 9.52 1.74 9.87 2.04 ;
+      RECT 14.32 1.74 14.67 2.04 ;
+      RECT 19.12 1.74 19.47 2.04 ;
+      RECT 23.92 1.74 24.27 2.04 ;
+      RECT 28.72 1.74 29.07 2.04 ;
+      RECT 33.52 1.74 33.87 2.04 ;
       RECT 8.42 1.78 8.92 1.99 ;
       RECT 13.22 1.78 13.72 1.99 ;
       RECT 18.02 1.78 18.52 1.99 ;
       RECT 22.82 1.78 23.32 1.99 ;
       RECT 27.62 1.78 28.12 1.99 ;
       RECT 32.42 1.78 32.92 1.99 ;
-      RECT 6.02 2 6.62 2.2 ;
-      RECT 10.82 2 11.42 2.2 ;
-      RECT 15.62 2 16.22 2.2 ;
-      RECT 20.42 2 21.02 2.2 ;
-      RECT 25.22 2 25.82 2.2 ;
-      RECT 30.02 2 30.62 2.2 ;
-      RECT 4.47 2.16 4.52 2.46 ;
-      RECT 4.52 2.16 4.77 3.25 ;
-      RECT 6.02 2.2 6.27 2.4 ;
-      RECT 10.82 2.2 11.07 2.4 ;
-      RECT 15.62 2.2 15.87 2.4 ;
-      RECT 20.42 2.2 20.67 2.4 ;
-      RECT 25.22 2.2 25.47 2.4 ;
-      RECT 30.02 2.2 30.27 2.4 ;
-      RECT 0.57 2.37 0.87 2.67 ;
-      RECT 0.87 2.37 1.12 2.62 ;
-      RECT 5.97 2.4 6.27 2.7 ;
-      RECT 9.27 2.4 9.57 2.7 ;
-      RECT 10.77 2.4 11.07 2.7 ;
-      RECT 14.07 2.4 14.37 2.7 ;
-      RECT 15.57 2.4 15.87 2.7 ;
-      RECT 18.87 2.4 19.17 2.7 ;
-      RECT 20.37 2.4 20.67 2.7 ;
-      RECT 23.67 2.4 23.97 2.7 ;
-      RECT 25.17 2.4 25.47 2.7 ;
-      RECT 28.47 2.4 28.77 2.7 ;
-      RECT 29.97 2.4 30.27 2.7 ;
-      RECT 33.27 2.4 33.57 2.7 ;
+      RECT 9.165 2.04 9.57 2.42 ;
+      RECT 13.965 2.04 14.37 2.42 ;
+      RECT 18.765 2.04 19.17 2.42 ;
+      RECT 23.565 2.04 23.97 2.42 ;
+      RECT 28.365 2.04 28.77 2.42 ;
+      RECT 33.165 2.04 33.57 2.42 ;
+      RECT 4.47 2.16 4.77 2.46 ;
+      RECT 6.02 2.2 6.815 2.4 ;
+      RECT 10.82 2.2 11.615 2.4 ;
+      RECT 15.62 2.2 16.415 2.4 ;
+      RECT 20.42 2.2 21.215 2.4 ;
+      RECT 25.22 2.2 26.015 2.4 ;
+      RECT 30.02 2.2 30.815 2.4 ;
+      RECT 0.57 2.37 0.92 2.67 ;
+      RECT 5.97 2.4 6.815 2.7 ;
+      RECT 10.77 2.4 11.615 2.7 ;
+      RECT 15.57 2.4 16.415 2.7 ;
+      RECT 20.37 2.4 21.215 2.7 ;
+      RECT 25.17 2.4 26.015 2.7 ;
+      RECT 29.97 2.4 30.815 2.7 ;
       RECT 4.77 2.42 5.02 3.25 ;
-      RECT 9.02 2.42 9.27 2.7 ;
-      RECT 13.82 2.42 14.07 2.7 ;
-      RECT 18.62 2.42 18.87 2.7 ;
-      RECT 23.42 2.42 23.67 2.7 ;
-      RECT 28.22 2.42 28.47 2.7 ;
-      RECT 33.02 2.42 33.27 2.7 ;
-      RECT 0.62 2.67 0.82 3.05 ;
+      RECT 9.02 2.42 9.57 2.7 ;
+      RECT 13.82 2.42 14.37 2.7 ;
+      RECT 18.62 2.42 19.17 2.7 ;
+      RECT 23.42 2.42 23.97 2.7 ;
+      RECT 28.22 2.42 28.77 2.7 ;
+      RECT 33.02 2.42 33.57 2.7 ;
+      RECT 4.52 2.46 4.77 3.25 ;
+      RECT 0.62 2.67 0.92 3.05 ;
       RECT 9.02 2.7 9.22 3.25 ;
       RECT 13.82 2.7 14.02 3.25 ;
       RECT 18.62 2.7 18.82 3.25 ;
       RECT 23.42 2.7 23.62 3.25 ;
       RECT 28.22 2.7 28.42 3.25 ;
       RECT 33.02 2.7 33.22 3.25 ;
+      RECT 4.47 2.725 4.52 3.25 ;
       RECT 6.87 2.8 7.17 3.05 ;
       RECT 11.67 2.8 11.97 3.05 ;
       RECT 16.47 2.8 16.77 3.05 ;
       RECT 21.27 2.8 21.57 3.05 ;
       RECT 26.07 2.8 26.37 3.05 ;
       RECT 30.87 2.8 31.17 3.05 ;
-      RECT 3.62 2.85 4.12 3.05 ;
-      RECT 0.62 3.05 4.52 3.25 ;
+      RECT 3.62 2.85 4.47 3.25 ;
+      RECT 0.62 3.05 3.62 3.25 ;
       RECT 6.87 3.05 9.02 3.1 ;
       RECT 11.67 3.05 13.82 3.1 ;
       RECT 16.47 3.05 18.62 3.1 ;
@@ -747,6 +791,15 @@ MACRO dpe8_1
       RECT 21.32 3.1 23.42 3.25 ;
       RECT 26.12 3.1 28.22 3.25 ;
       RECT 30.92 3.1 33.02 3.25 ;
+    LAYER Via2 ;
+      RECT 3.925 2.215 4.115 2.405 ;
+      RECT 7.225 2.215 7.415 2.405 ;
+      RECT 12.025 2.215 12.215 2.405 ;
+      RECT 16.825 2.215 17.015 2.405 ;
+      RECT 21.625 2.215 21.815 2.405 ;
+      RECT 26.425 2.215 26.615 2.405 ;
+      RECT 31.225 2.215 31.415 2.405 ;
+      RECT 34.825 2.215 35.015 2.405 ;
     LAYER Metal3 ;
       RECT 3.875 2.21 35.065 2.41 ;
   END
