@@ -7,13 +7,14 @@ import shutil
 import subprocess
 import sys
 import time
+from collections.abc import Callable
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = Path(__file__).with_name("route_trial.tcl")
 
 CELL = "dor8_1"
-INPUTS = [f"A{index}" for index in range(8)]
 SITE = (0.48, 3.78)
 UTILIZATION = 0.60
 DENSITY = 0.65
@@ -43,51 +44,111 @@ def platform():
 
 # netlists
 
-def netlist(slices, kit_only):
-    ports = ["clk", "rst_n"] + [f"z{index}" for index in range(slices)]
+def dor8_1_kit(suffix, pins):
+    inputs = [pins[f"A{bit}"] for bit in range(8)]
+    low, high, any_ = f"none_low_{suffix}", f"none_high_{suffix}", f"any_{suffix}"
+    cells = [
+        f"  sg13g2_nor4_1 or_low_{suffix} (.A({inputs[0]}), .B({inputs[1]}), .C({inputs[2]}), .D({inputs[3]}), "
+        f".Y({low}));",
+        f"  sg13g2_nor4_1 or_high_{suffix} (.A({inputs[4]}), .B({inputs[5]}), .C({inputs[6]}), .D({inputs[7]}), "
+        f".Y({high}));",
+        f"  sg13g2_nand2_1 or_any_{suffix} (.A({low}), .B({high}), .Y({any_}));",
+        f"  sg13g2_and2_1 or_clk_{suffix} (.A({pins['CLK']}), .B({any_}), .X({pins['Z']}));",
+    ]
+    return [low, high, any_], cells
+
+
+def dpe8_1_kit(suffix, pins):
+    # the skip chain of the cell's model: CLK and LA start it, and every idle input passes it on
+    chain = f"chain_{suffix}_0"
+    wires = [chain]
+    cells = [f"  sg13g2_and2_1 pe_chain_{suffix}_0 (.A({pins['CLK']}), .B({pins['LA']}), .X({chain}));"]
+    for bit in range(8):
+        cells.append(f"  sg13g2_and2_1 pe_out_{suffix}_{bit} (.A({chain}), .B({pins[f'P{bit}']}), "
+                     f".X({pins[f'EP{bit}']}));")
+        if bit < 7:
+            following = f"chain_{suffix}_{bit + 1}"
+            wires.append(following)
+            cells.append(f"  sg13g2_nor2b_1 pe_chain_{suffix}_{bit + 1} (.A({pins[f'P{bit}']}), .B_N({chain}), "
+                         f".Y({following}));")
+            chain = following
+    return wires, cells
+
+
+@dataclass(frozen=True)
+class Trial:
+    inputs: tuple
+    outputs: tuple
+    count: int
+    prefix: str
+    kit: Callable
+
+
+# the first input of each instance comes from the one before, so the order of inputs is the chain of flops
+TRIALS = {
+    "dor8_1": Trial(tuple(f"A{bit}" for bit in range(8)), ("Z",), 5, "or", dor8_1_kit),
+    "dpe8_1": Trial(("LA",) + tuple(f"P{bit}" for bit in range(8)), tuple(f"EP{bit}" for bit in range(8)), 3, "pe",
+                    dpe8_1_kit),
+}
+
+
+def trial_of(cell):
+    if cell not in TRIALS:
+        raise TrialError(f"no route trial for {cell} (known: {', '.join(TRIALS)})")
+    return TRIALS[cell]
+
+
+def netlist(count, kit_only, cell=CELL):
+    trial = trial_of(cell)
+    single = len(trial.outputs) == 1
+
+    def suffix(position):
+        return "" if single else f"_{position}"
+
+    results = [[f"z{index}{suffix(position)}" for position in range(len(trial.outputs))] for index in range(count)]
+    ports = ["clk", "rst_n"] + [port for group in results for port in group]
     lines = [f"module route_trial ({', '.join(ports)});", "  input clk;", "  input rst_n;"]
-    lines += [f"  output z{index};" for index in range(slices)]
+    lines += [f"  output {port};" for port in ports[2:]]
     wires = []
     cells = []
 
     def flop(name, clock, reset, data, out):
         cells.append(f"  sg13g2_dfrbp_1 {name} (.CLK({clock}), .RESET_B({reset}), .D({data}), .Q({out}), .Q_N());")
 
-    for index in range(slices):
+    for index in range(count):
         clock, reset = f"clk_{index}", f"rst_n_{index}"
-        inputs = [f"a_{index}_{bit}" for bit in range(8)]
-        phase, result = f"phase_{index}", f"or_{index}"
-        wires += [clock, reset, phase, f"phase_next_{index}", result] + inputs
-        wires += [f"a_next_{index}_{bit}" for bit in range(1, 8)]
+        inputs = [f"a_{index}_{bit}" for bit in range(len(trial.inputs))]
+        phase = f"phase_{index}"
+        nets = [f"{trial.prefix}_{index}{suffix(position)}" for position in range(len(trial.outputs))]
+        wires += [clock, reset, phase, f"phase_next_{index}"] + nets + inputs
+        wires += [f"a_next_{index}_{bit}" for bit in range(1, len(inputs))]
 
         cells.append(f"  sg13g2_buf_1 clk_buf_{index} (.A(clk), .X({clock}));")
         cells.append(f"  sg13g2_buf_1 rst_buf_{index} (.A(rst_n), .X({reset}));")
 
-        # input flops, fed from the previous slice and mixed with this slice's result
-        flop(f"a_reg_{index}_0", clock, reset, f"z{(index - 1) % slices}", inputs[0])
-        for bit in range(1, 8):
+        # input flops, fed from the previous instance and mixed with this instance's results
+        flop(f"a_reg_{index}_0", clock, reset, results[(index - 1) % count][-1], inputs[0])
+        for bit in range(1, len(inputs)):
             mixed = f"a_next_{index}_{bit}"
-            cells.append(f"  sg13g2_xor2_1 a_mix_{index}_{bit} (.A({inputs[bit - 1]}), .B(z{index}), .X({mixed}));")
+            result = results[index][(bit - 1) % len(nets)]
+            cells.append(f"  sg13g2_xor2_1 a_mix_{index}_{bit} (.A({inputs[bit - 1]}), .B({result}), .X({mixed}));")
             flop(f"a_reg_{index}_{bit}", clock, reset, mixed, inputs[bit])
 
         # evaluate phase, a toggling flop
         cells.append(f"  sg13g2_inv_1 phase_inv_{index} (.A({phase}), .Y(phase_next_{index}));")
         flop(f"phase_reg_{index}", clock, reset, f"phase_next_{index}", phase)
 
+        pins = dict(zip(trial.inputs, inputs)) | {"CLK": phase} | dict(zip(trial.outputs, nets))
         if kit_only:
-            low, high, any_ = f"none_low_{index}", f"none_high_{index}", f"any_{index}"
-            wires += [low, high, any_]
-            cells.append(f"  sg13g2_nor4_1 or_low_{index} (.A({inputs[0]}), .B({inputs[1]}), .C({inputs[2]}), "
-                         f".D({inputs[3]}), .Y({low}));")
-            cells.append(f"  sg13g2_nor4_1 or_high_{index} (.A({inputs[4]}), .B({inputs[5]}), .C({inputs[6]}), "
-                         f".D({inputs[7]}), .Y({high}));")
-            cells.append(f"  sg13g2_nand2_1 or_any_{index} (.A({low}), .B({high}), .Y({any_}));")
-            cells.append(f"  sg13g2_and2_1 or_clk_{index} (.A({phase}), .B({any_}), .X({result}));")
+            extra, gates = trial.kit(index, pins)
+            wires += extra
+            cells += gates
         else:
-            pins = ", ".join(f".{pin}({net})" for pin, net in zip(INPUTS, inputs))
-            cells.append(f"  {CELL} or_{index} ({pins}, .CLK({phase}), .Z({result}));")
+            connections = ", ".join(f".{pin}({net})" for pin, net in pins.items())
+            cells.append(f"  {cell} {trial.prefix}_{index} ({connections});")
 
-        flop(f"z_reg_{index}", clock, reset, result, f"z{index}")
+        for position, (net, port) in enumerate(zip(nets, results[index])):
+            flop(f"z_reg_{index}{suffix(position)}", clock, reset, net, port)
 
     lines += [f"  wire {name};" for name in wires]
     lines += cells
@@ -351,32 +412,34 @@ def table(blocks):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fendo.route_trial")
-    parser.add_argument("--lef", default=str(ROOT / "cells" / CELL / f"{CELL}.lef"))
-    parser.add_argument("--cells", type=int, default=5, help="dor8_1 instances in the block")
-    parser.add_argument("--out", default=str(ROOT / "build" / "route_trial"))
+    parser.add_argument("--cell", default=CELL, help="the library cell under trial")
+    parser.add_argument("--lef", help="its abstract (default cells/CELL/CELL.lef)")
+    parser.add_argument("--cells", type=int, help="instances of the cell in the block (default per cell)")
+    parser.add_argument("--out", help="output folder (default build/route_trial/CELL)")
     parser.add_argument("--iterations", type=int, default=ITERATIONS, help="detailed-route iteration limit")
     parser.add_argument("--threads", type=int, choices=[1, 2], default=THREADS)
     args = parser.parse_args(argv)
-    out = Path(args.out)
+    out = Path(args.out or ROOT / "build" / "route_trial" / args.cell)
     report = out / "route_trial.json"
     if report.exists():
         report.unlink()
 
     begin = time.monotonic()
     try:
-        if args.cells < 1:
-            raise TrialError("the block needs at least one dor8_1")
+        count = trial_of(args.cell).count if args.cells is None else args.cells
+        if count < 1:
+            raise TrialError(f"the block needs at least one {args.cell}")
         if args.iterations < 1:
             raise TrialError("the iteration limit must be at least 1")
-        lef = Path(args.lef)
+        lef = Path(args.lef or ROOT / "cells" / args.cell / f"{args.cell}.lef")
         if not lef.is_file():
             raise TrialError(f"no LEF at {lef}")
         sizes = macro_sizes([platform() / "lef" / "sg13g2_stdcell.lef", lef])
-        if CELL not in sizes:
-            raise TrialError(f"{lef} has no macro {CELL}")
+        if args.cell not in sizes:
+            raise TrialError(f"{lef} has no macro {args.cell}")
 
-        fendo_text = netlist(args.cells, kit_only=False)
-        kit_text = netlist(args.cells, kit_only=True)
+        fendo_text = netlist(count, kit_only=False, cell=args.cell)
+        kit_text = netlist(count, kit_only=True, cell=args.cell)
 
         # both blocks share the floorplan drawn for the Fendo block
         plan = floorplan(area(fendo_text, sizes))
@@ -394,8 +457,9 @@ def main(argv=None):
     passed, reasons = verdict(fendo, control)
     seconds = time.monotonic() - begin
     summary = {
+        "cell": args.cell,
         "lef": str(lef),
-        "cells": args.cells,
+        "cells": count,
         "iteration_limit": args.iterations,
         "threads": args.threads,
         "slack_iterations": SLACK,
@@ -413,7 +477,7 @@ def main(argv=None):
     print(table([("kit-only control", control), ("Fendo block", fendo)]))
     for reason in reasons:
         print(f"  {reason}")
-    print(f"route_trial: {summary['verdict']} ({seconds:.0f} s, {args.threads} threads, {report})")
+    print(f"route_trial: {args.cell} {summary['verdict']} ({seconds:.0f} s, {args.threads} threads, {report})")
     return 0 if passed else 1
 
 

@@ -1,4 +1,9 @@
+import os
 import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -194,7 +199,7 @@ def test_every_dor8_1_pin_is_driven_by_a_net():
     for line in text.splitlines():
         if line.strip().startswith("dor8_1 "):
             pins = dict(re.findall(r"\.(\w+)\((\w+)\)", line))
-            assert sorted(pins) == sorted(route_trial.INPUTS + ["CLK", "Z"])
+            assert sorted(pins) == sorted([f"A{bit}" for bit in range(8)] + ["CLK", "Z"])
 
 
 def test_floorplan_sits_on_rows_and_sites():
@@ -219,3 +224,172 @@ def test_drc_report_count(tmp_path):
                       " on Layer Metal3\nviolation type: Short\n")
     assert route_trial.drc_count(report) == 2
     assert route_trial.drc_count(tmp_path / "missing.rpt") is None
+
+
+# every cell of the library
+
+LIBRARY = tomllib.loads((ROOT / "signoff" / "fendo.toml").read_text())["library"]["cells"]
+KIT_VERILOG = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
+INSTANCE = re.compile(r"^\s+(\w+)\s+(\w+)\s+\((.*)\);$")
+
+
+def pin_directions():
+    lefs = [route_trial.platform() / "lef" / "sg13g2_stdcell.lef"]
+    lefs += [ROOT / "cells" / cell / f"{cell}.lef" for cell in LIBRARY]
+    table = {}
+    for path in lefs:
+        text = path.read_text()
+        for macro, body in re.findall(r"^MACRO\s+(\S+)(.*?)^END\s+\1\b", text, re.MULTILINE | re.DOTALL):
+            pins = re.findall(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", body, re.MULTILINE | re.DOTALL)
+            table[macro] = {name: re.search(r"DIRECTION\s+(\w+)", pin).group(1) for name, pin in pins
+                            if not re.search(r"USE\s+(POWER|GROUND)", pin)}
+    return table
+
+
+def connections(text):
+    for line in text.splitlines():
+        found = INSTANCE.match(line)
+        if found:
+            yield found.group(1), found.group(2), dict(re.findall(r"\.(\w+)\((\w*)\)", found.group(3)))
+
+
+def test_every_library_cell_has_a_trial():
+    assert sorted(route_trial.TRIALS) == sorted(LIBRARY)
+
+
+@pytest.mark.parametrize("kit_only", [False, True], ids=["fendo", "kit"])
+@pytest.mark.parametrize("cell", sorted(route_trial.TRIALS))
+def test_every_input_is_driven(cell, kit_only):
+    directions = pin_directions()
+    text = route_trial.netlist(route_trial.TRIALS[cell].count, kit_only, cell=cell)
+    instances = list(connections(text))
+    assert len(instances) == len(route_trial.instances(text))
+
+    drivers = {"clk": 1, "rst_n": 1}
+    read = set()
+    for master, name, pins in instances:
+        assert set(pins) == set(directions[master]), name
+        for pin, net in pins.items():
+            if directions[master][pin] == "OUTPUT" and net:
+                drivers[net] = drivers.get(net, 0) + 1
+            elif directions[master][pin] == "INPUT":
+                read.add(net)
+    for master, name, pins in instances:
+        for pin, net in pins.items():
+            if directions[master][pin] == "INPUT":
+                assert drivers.get(net) == 1, f"{name}/{pin} on {net!r}"
+    assert all(count == 1 for count in drivers.values())
+
+    # flops feed the cell under trial, a toggling flop clocks it, and every result is read
+    flops = {pins["Q"]: pins["D"] for master, name, pins in instances if master == "sg13g2_dfrbp_1"}
+    inverters = {pins["Y"]: pins["A"] for master, name, pins in instances if master == "sg13g2_inv_1"}
+    trial = route_trial.TRIALS[cell]
+    for master, name, pins in instances:
+        if master == cell:
+            assert all(pins[pin] in flops for pin in trial.inputs), name
+            assert inverters.get(flops.get(pins["CLK"])) == pins["CLK"], name
+            assert all(pins[pin] in read for pin in trial.outputs), name
+
+
+def test_dpe8_1_netlists():
+    fendo = route_trial.netlist(3, kit_only=False, cell="dpe8_1")
+    kit = route_trial.netlist(3, kit_only=True, cell="dpe8_1")
+    fendo_masters = route_trial.instances(fendo)
+    kit_masters = route_trial.instances(kit)
+    assert fendo_masters.count("dpe8_1") == 3
+    assert kit_masters.count("sg13g2_and2_1") == 27
+    assert kit_masters.count("sg13g2_nor2b_1") == 21
+    flops = [line for line in fendo.splitlines() if "sg13g2_dfrbp_1" in line]
+    assert flops == [line for line in kit.splitlines() if "sg13g2_dfrbp_1" in line]
+    assert len(flops) == 3 * 18
+    assert fendo_masters.count("sg13g2_xor2_1") == kit_masters.count("sg13g2_xor2_1") == 3 * 8
+    assert "1'b" not in fendo + kit
+
+
+@pytest.mark.parametrize("cell", sorted(route_trial.TRIALS))
+def test_control_has_no_fendo_cell(cell):
+    masters = set(route_trial.instances(route_trial.netlist(2, kit_only=True, cell=cell)))
+    assert all(master.startswith("sg13g2_") for master in masters), sorted(masters)
+    assert not masters & set(LIBRARY)
+
+
+def test_default_blocks_are_about_the_same_size():
+    lefs = [route_trial.platform() / "lef" / "sg13g2_stdcell.lef"]
+    sizes = route_trial.macro_sizes(lefs + [ROOT / "cells" / cell / f"{cell}.lef" for cell in LIBRARY])
+    areas = {cell: route_trial.area(route_trial.netlist(trial.count, kit_only=False, cell=cell), sizes)
+             for cell, trial in route_trial.TRIALS.items()}
+    assert max(areas.values()) / min(areas.values()) < 1.2, areas
+
+
+def test_unknown_cell_fails(tmp_path, capsys):
+    with pytest.raises(route_trial.TrialError):
+        route_trial.netlist(1, kit_only=False, cell="nocell")
+    status = route_trial.main(["--cell", "nocell", "--lef", str(ROOT / "cells" / "dor8_1" / "dor8_1.lef"),
+                               "--out", str(tmp_path)])
+    assert status == 2
+    assert "no route trial for nocell" in capsys.readouterr().err
+    assert not (tmp_path / "route_trial.json").exists()
+
+
+# the control's gates against the cell's own model
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on the PATH")
+    return path
+
+
+def kit_file(name):
+    path = Path(os.environ["PDK_ROOT"]) / KIT_VERILOG / name
+    if not path.is_file():
+        pytest.fail(f"{path} is missing")
+    return path
+
+
+def compile_bench(sources, top, folder):
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-s", top, "-o", str(folder / f"{top}.vvp"),
+                               *map(str, sources), str(kit_file("sg13g2_stdcell.v")), str(kit_file("sg13g2_udp.v"))],
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    kit = str(Path(os.environ["PDK_ROOT"]) / KIT_VERILOG)
+    own = [line for line in compiled.stderr.splitlines() if not line.startswith(kit)]
+    assert compiled.returncode == 0 and not own, "\n".join(own)[-2000:]
+    return folder / f"{top}.vvp"
+
+
+def equivalence_bench(cell):
+    trial = route_trial.TRIALS[cell]
+    inputs = list(trial.inputs) + ["CLK"]
+    outputs = list(trial.outputs)
+    pins = {pin: pin for pin in inputs} | {pin: f"kit_{pin}" for pin in outputs}
+    wires, gates = trial.kit("check", pins)
+    model_pins = ", ".join(f".{pin}({pin})" for pin in inputs + outputs)
+    lines = ["`timescale 1ns/10ps", "module bench;", f"  reg {', '.join(inputs)};", "  integer vector, misses;",
+             f"  wire {', '.join(outputs + list(pins[pin] for pin in outputs) + wires)};",
+             f"  {cell} model ({model_pins});", *gates, "  initial begin", "    misses = 0;",
+             f"    for (vector = 0; vector < {1 << len(inputs)}; vector = vector + 1) begin",
+             f"      {{{', '.join(inputs)}}} = vector;", "      #1;"]
+    for pin in outputs:
+        lines.append(f"      if ({pin} !== {pins[pin]}) misses = misses + 1;")
+    lines += ["    end", f'    $display("vectors %0d misses %0d", vector, misses);', "    $finish;", "  end",
+              "endmodule", ""]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("cell", sorted(route_trial.TRIALS))
+def test_control_gates_match_the_cell_model(cell, tmp_path):
+    bench = tmp_path / "bench.v"
+    bench.write_text(equivalence_bench(cell))
+    compiled = compile_bench([bench, ROOT / "cells" / cell / f"{cell}.v"], "bench", tmp_path)
+    run = subprocess.run([tool("vvp"), "-n", str(compiled)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, run.stderr[-2000:]
+    vectors = 1 << (len(route_trial.TRIALS[cell].inputs) + 1)
+    assert f"vectors {vectors} misses 0" in run.stdout, run.stdout[-2000:]
+
+
+@pytest.mark.parametrize("kit_only", [False, True], ids=["fendo", "kit"])
+def test_dpe8_1_blocks_elaborate(kit_only, tmp_path):
+    # the dor8_1 block names its result nets after the cell instances, which OpenROAD reads and Icarus refuses
+    netlist = tmp_path / "route_trial.v"
+    netlist.write_text(route_trial.netlist(3, kit_only, cell="dpe8_1"))
+    compile_bench([netlist, ROOT / "cells" / "dpe8_1" / "dpe8_1.v"], "route_trial", tmp_path)
