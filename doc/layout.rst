@@ -310,9 +310,27 @@ The first column took six passes and 3959 s, the second four passes and 2171 s, 
 Route trial
 ~~~~~~~~~~~
 
-``fendo.route_trial`` is the probe's second source. It builds two small blocks on the same floorplan (75.4 um by 75.6 um core, the platform's ``make_tracks.tcl``, ``fastroute.tcl`` and ``pdn.tcl``, about 60% utilisation). The first has five ``dor8_1``, each fed by eight ``sg13g2_dfrbp_1`` and a toggling clock flop and read by a flop, with ``sg13g2_xor2_1`` gates mixing the results. The second has two ``sg13g2_nor4_1``, one ``sg13g2_nand2_1`` and one ``sg13g2_and2_1`` in place of each ``dor8_1``. Both are placed and routed by OpenROAD on two threads with at most 20 detailed-route iterations, and the Fendo block passes when it reaches zero violations no later than five iterations after the control.
+``fendo.route_trial`` is the probe's second source. For one row cell of the library (``--cell``, ``dor8_1`` by default) it builds two small blocks on the same floorplan, whose core is sized from the Fendo block's cell area at 60% utilisation, with the platform's ``make_tracks.tcl``, ``fastroute.tcl`` and ``pdn.tcl``. In the Fendo block a few instances of the cell each have every data input fed by a ``sg13g2_dfrbp_1``, CLK by a toggling flop and every output read by a flop, and ``sg13g2_xor2_1`` gates mix the results into the inputs, so no input is tied. The kit-only control has kit gates of the same function in place of each instance. Both are placed and routed by OpenROAD on two threads with at most 20 detailed-route iterations, and the Fendo block passes when it reaches zero violations no later than five iterations after the control. ``make route-trial`` runs every cell in ``[library] cells`` of the sign-off configuration, and ``make test`` runs each as the check ``route_trial:CELL``.
 
-.. list-table:: Route trial (runs of 2026-12-20, two threads)
+.. list-table:: Blocks of the route trial
+   :header-rows: 1
+
+   * - Cell
+     - Fendo block
+     - Kit gates in place of one instance
+     - Core
+   * - ``dor8_1``
+     - five instances, 50 flops
+     - two ``sg13g2_nor4_1``, one ``sg13g2_nand2_1``, one ``sg13g2_and2_1`` with CLK
+     - 75.36 um by 75.60 um
+   * - ``dpe8_1``
+     - three instances, 54 flops
+     - the skip chain of the cell's model, CLK and LA into one ``sg13g2_and2_1`` at its head, seven ``sg13g2_nor2b_1`` along it and one ``sg13g2_and2_1`` for each EP output
+     - 78.72 um by 79.38 um
+
+The kit gates of each cell are written once, and the tests simulate them with Icarus Verilog against the cell's own model on every input vector (512 for ``dor8_1``, 1,024 for ``dpe8_1``).
+
+.. list-table:: Route trial of ``dor8_1`` (runs of 2026-12-20, two threads)
    :header-rows: 1
 
    * - Abstract
@@ -329,6 +347,29 @@ Route trial
      - 46, 6, 3, 0 (zero at iteration 3)
 
 Each block takes 50 s to 80 s. The diagnostic shows that the router copes with this small block once the cell's Metal2 is out of its way, so the Metal2 of ``dor8_1`` is what stands between the cell and a routed block.
+
+``dpe8_1`` was tried on 2026-12-21 with the committed abstract, by ``python -m fendo.route_trial --cell dpe8_1 --lef build/lef/dpe8_1.lef --out build/route_trial_dpe`` held to two cores (``taskset -c 6,7``) of a machine that ran other jobs as well. Every pin of the three instances had an access point, but the Fendo block still had 76 violations after the last of its 21 iterations (0 to 20), while the control reached zero at iteration 2, so the trial fails and ``signoff/pending`` holds the row ``route_trial:dpe8_1``. All 76 violations lie inside the outlines of the three ``dpe8_1`` (54 Metal2 shorts, 20 Metal2 and 2 Metal3 spacing violations), and 66 of them are between a Metal2 wire of an EP output (42) or a P input (24) and the cell's own Metal2 shapes. ``make route-trial``, on the same two cores, ran the trial again on the same day and gave the same counts at every iteration and the same ``drc.rpt``. In that run ``dor8_1`` passed with the counts of its committed drawing (27 and 0 for the control, 42, 7, 1 and 0 for the Fendo block, 67 s). The times in the table come from the step marks in OpenROAD's log.
+
+.. list-table:: Route trial of ``dpe8_1`` (runs of 2026-12-21, two threads, committed abstract)
+   :header-rows: 1
+
+   * - Block
+     - Violations at iterations 0 to 20
+     - Pin access
+     - Detailed routing
+     - Whole block
+   * - kit-only control
+     - 28, 3, 0 (zero at iteration 2)
+     - 65 s, 30 s in the second run
+     - 9.5 s, 4.9 s
+     - 75 s, 35 s
+   * - Fendo block
+     - 231, 130, 167, 139, 139, 126, 122, 115, 96, 89, 83, 78, 70, 68, 68, 64, 64, 153, 107, 100, 76
+     - 230 s, 213 s
+     - 465 s, 409 s
+     - 696 s, 622 s
+
+The whole trial took 772 s and 658 s. Pin access of the Fendo block takes 165 s and 183 s longer than the control's, about 60 s for each ``dpe8_1`` instance, against about 90 s a placement in the probe on the same slices.
 
 Metal2 study
 ~~~~~~~~~~~~
@@ -465,9 +506,9 @@ A run of ``.ci/run`` in a fresh clone of commit ``1fc117d`` on 2026-12-20, with 
    * - pin-access probe, first pass of each cell
      - 29 min
      - about 200 s measured for ``dor8_1``, and 170 s for four placements of ``dpe8_1`` on the slices of 2026-12-20, 387 s on those of 2026-12-21
-   * - route trial
-     - 2 min
-     - 120 s measured
+   * - route trial, every cell
+     - 13 min
+     - 120 s measured for ``dor8_1`` on 2026-12-20, and 658 s for ``dpe8_1`` on 2026-12-21 (Route trial)
    * - characterise ten cells at two corners
      - 73 min
      - 436 s measured for ``dor8_1`` on two workers
@@ -481,7 +522,7 @@ A run of ``.ci/run`` in a fresh clone of commit ``1fc117d`` on 2026-12-20, with 
      - 4 min
      - 188 s measured
    * - total
-     - 188 min
+     - 199 min
      -
 
 The budget does not close. Characterisation is now the largest line: ``fendo.characterise`` runs each table point of each of the eight inputs as its own transient with a settling time before every edge, and ten cells at its present rate would take about an hour and a half. The probe's pin-access passes are the second largest line. Running the inputs of one table point as parallel instances in one transient, and sharing the settling time between points, are the next cuts. The probe's line assumes that every cell's pins are as reachable as those of ``dor8_1`` now are.
