@@ -10,6 +10,10 @@ SLICES := first middle last
 PYTHON_SYSTEM ?= python3.11
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+
+# the row cells of the library, each routed beside its own kit-only control by make route-trial
+LIBRARY := $(shell $(PYTHON_SYSTEM) -c 'import tomllib; print(*tomllib.load(open("signoff/fendo.toml", "rb"))["library"]["cells"])')
+
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
@@ -137,9 +141,13 @@ probe: cells
 		$(PYTHON) -m fendo.probe $$cell --lef $(BUILD)/lef/$$cell.lef --out $(BUILD)/probe/$$cell || exit 1; \
 	done
 
-# a small block of kit cells and dor8_1, routed beside the same block with kit gates in its place
+# for every cell of the library, a small block of kit cells and the cell, routed beside the same block with
+# kit gates in its place
 route-trial: cells
-	$(PYTHON) -m fendo.route_trial --lef $(BUILD)/lef/dor8_1.lef --out $(BUILD)/route_trial
+	for cell in $(LIBRARY); do \
+		$(PYTHON) -m fendo.route_trial --cell $$cell --lef $(BUILD)/lef/$$cell.lef --out $(BUILD)/route_trial/$$cell \
+			|| exit 1; \
+	done
 
 # the pe64 block placed and routed twice, from the Fendo netlist and from the RTL on kit cells alone,
 # each into a routed database, DEF, netlist and merged GDS under build/block
@@ -216,8 +224,9 @@ test: venv
 	@$(TIMED) probe bash -c '$(foreach cell,$(CELLS),$(PYTHON) -m fendo.pending probe:$(cell) -- \
 		$(PYTHON) -m fendo.probe $(cell) --lef $(BUILD)/lef/$(cell).lef --out $(BUILD)/probe/$(cell) \
 		$(PROBE_PASSES) $(PROBE_CASES_$(cell)) || exit 1;)'
-	@$(TIMED) route-trial $(PYTHON) -m fendo.pending route_trial:dor8_1 -- \
-		$(PYTHON) -m fendo.route_trial --lef $(BUILD)/lef/dor8_1.lef --out $(BUILD)/route_trial
+	@$(TIMED) route-trial bash -c '$(foreach cell,$(LIBRARY),$(PYTHON) -m fendo.pending route_trial:$(cell) -- \
+		$(PYTHON) -m fendo.route_trial --cell $(cell) --lef $(BUILD)/lef/$(cell).lef --out $(BUILD)/route_trial/$(cell) \
+		|| exit 1;)'
 	@$(TIMED) pytest $(MAKE) pytest
 	@$(MAKE) --no-print-directory pending
 
