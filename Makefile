@@ -154,28 +154,34 @@ route-trial: cells
 BLOCK_CELLS := dor8_1 dpe8_1
 BLOCK_ITERATIONS ?= 20
 BLOCK_THREADS ?= 2
-BLOCK_FLOW = BLOCK_TOP=pe64 BLOCK_ITERATIONS=$(BLOCK_ITERATIONS) BLOCK_THREADS=$(BLOCK_THREADS) \
-	openroad -no_init -exit block/flow.tcl
+BLOCK_FLOW = BLOCK_TOP=pe64 BLOCK_THREADS=$(BLOCK_THREADS) openroad -no_init -exit block/flow.tcl
 
 .PHONY: block block-fendo block-kit block-report
 
-block: block-fendo block-kit
+block: block-fendo
 
-block-fendo: venv $(BLOCK_CELLS:%=$(BUILD)/gds/%.gds)
+# the Fendo block may take five iterations more than the kit block, and its GDS is merged even when
+# violations are left, so that signoff's routed check can show them
+block-fendo: venv block-kit $(BLOCK_CELLS:%=$(BUILD)/gds/%.gds)
 	mkdir -p $(BUILD)/block/fendo
+	rm -f $(BUILD)/block/fendo/pe64.def $(BUILD)/block/fendo/pe64.odb $(BUILD)/block/fendo/pe64.gds
+	limit=$$($(PYTHON) -m fendo.route_trial --limit $(BUILD)/block/kit/openroad.log) || exit 1; \
 	BLOCK_NETLIST=block/pe64_fendo.v BLOCK_LEFS="$(BLOCK_CELLS:%=$(BUILD)/lef/%.lef)" \
-		BLOCK_LIBS=lib/fendo_typ_1p20V_25C.lib BLOCK_OUT=$(BUILD)/block/fendo \
-		$(BLOCK_FLOW) > $(BUILD)/block/fendo/openroad.log 2>&1 \
-		|| { tail -n 40 $(BUILD)/block/fendo/openroad.log; exit 1; }
-	grep "^block:" $(BUILD)/block/fendo/openroad.log
-	$(PYTHON) block/merge_gds.py $(BUILD)/block/fendo/pe64.def $(BUILD)/block/fendo/pe64.gds \
-		$(foreach cell,$(BLOCK_CELLS),--lef $(BUILD)/lef/$(cell).lef --gds $(BUILD)/gds/$(cell).gds)
+		BLOCK_LIBS=lib/fendo_typ_1p20V_25C.lib BLOCK_OUT=$(BUILD)/block/fendo BLOCK_ITERATIONS=$$limit \
+		$(BLOCK_FLOW) > $(BUILD)/block/fendo/openroad.log 2>&1; status=$$?; \
+	grep "^block:" $(BUILD)/block/fendo/openroad.log; \
+	if [ -f $(BUILD)/block/fendo/pe64.def ]; then \
+		$(PYTHON) block/merge_gds.py $(BUILD)/block/fendo/pe64.def $(BUILD)/block/fendo/pe64.gds \
+			$(foreach cell,$(BLOCK_CELLS),--lef $(BUILD)/lef/$(cell).lef --gds $(BUILD)/gds/$(cell).gds) || exit 1; \
+	fi; \
+	$(PYTHON) -m fendo.route_trial --compare $(BUILD)/block/kit/openroad.log $(BUILD)/block/fendo/openroad.log \
+		&& exit $$status
 
 block-kit: venv
 	mkdir -p $(BUILD)/block/kit
 	KIT_NETLIST=$(BUILD)/block/kit/pe64_kit.v yosys -q -l $(BUILD)/block/kit/synth.log -c block/synth_kit.tcl
 	BLOCK_NETLIST=$(BUILD)/block/kit/pe64_kit.v BLOCK_LEFS= BLOCK_LIBS= BLOCK_OUT=$(BUILD)/block/kit \
-		$(BLOCK_FLOW) > $(BUILD)/block/kit/openroad.log 2>&1 \
+		BLOCK_ITERATIONS=$(BLOCK_ITERATIONS) $(BLOCK_FLOW) > $(BUILD)/block/kit/openroad.log 2>&1 \
 		|| { tail -n 40 $(BUILD)/block/kit/openroad.log; exit 1; }
 	grep "^block:" $(BUILD)/block/kit/openroad.log
 	$(PYTHON) block/merge_gds.py $(BUILD)/block/kit/pe64.def $(BUILD)/block/kit/pe64.gds

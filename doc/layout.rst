@@ -245,6 +245,40 @@ Pins
 
 A row cell is only useful where a block router reaches its pins. ``fendo.lef`` writes a signal pin as every Metal1 shape of its net, found by tracing the finished layout through contacts, Via1 and Metal2 (``fendo.nets``), and writes the net's own Metal2 under the same PIN. Every other shape is an obstruction. Inputs carry ``ANTENNAGATEAREA`` (the gate area on the net) and outputs ``ANTENNADIFFAREA`` (the diffusion on the net), measured from the layout, so ``dor8_1`` gives 0.065 um2 for A0 to A7, 0.1508 um2 for CLK and 0.5197 um2 for Z.
 
+Other nets' metal is written the way a router reads it. On Metal1 and Metal2 every gap that a wire cannot use with its spacing on both sides (under 0.52 um on Metal1 and 0.62 um on Metal2) is filled, except within the spacing and a via's end enclosure of a signal pin (0.235 um on Metal1, 0.265 um on Metal2), so a via pad on a pin meets the same obstruction as before. The cell's Via1 and Via2 cuts are written on their own layers, so the router keeps the cut spacing to them and never stacks a via over one of the cell's own. The merged obstructions of ``dpe8_1`` went from 534 corners on Metal1 and 462 on Metal2 to 400 and 374, and those of ``dor8_1`` from 70 and 56 to 30 and 54.
+
+The fill did not shorten pin access. On 2026-12-21 the probe of ``dpe8_1`` in row 2 at x phase 0 (two placements, one thread, ``python -m fendo.probe dpe8_1 --rows 2 --phases 0 --threads 1``) took 123 s with the drawn obstructions and 124 s with the filled ones and the cuts, and all 112 cases of ``dor8_1`` took 63.6 s and 60.5 s on two threads. Variants of the ``dpe8_1`` abstract, which were not true of the layout and were run only to find the cause, placed the time:
+
+.. list-table:: Pin access of ``dpe8_1`` in row 2 at x phase 0, one thread (2026-12-21)
+   :header-rows: 1
+
+   * - Abstract
+     - Access points generated
+     - Time
+   * - filled obstructions (as committed)
+     - 3078
+     - 124 s
+   * - no obstructions
+     - 361
+     - 3.3 s
+   * - Metal1 obstructions alone
+     - 363
+     - 11 s
+   * - Metal2 obstructions alone
+     - 3050
+     - 112 s
+   * - Metal2 obstructions removed within 0.4 um of EP0 to EP7
+     - 376
+     - 8.7 s
+   * - Metal2 obstructions removed within 0.4 um of P0 to P7
+     - 3078
+     - 132 s
+   * - Metal2 obstructions removed within 0.4 um of CLK and LA
+     - 3064
+     - 122 s
+
+OpenROAD generates access points in rounds of costlier kinds until a pin has enough valid ones, so a pin with few valid points costs every round. The outputs EP0 to EP7 are long Metal1 strips that the slices' own Metal2 crosses, and their access points are what cost the time. A Metal2 strip over them cannot be written away in the abstract. Writing the covered part of each EP strip as an obstruction instead of a pin cut the time to 18 s but left EP0 without an access point in both placements, because a via's pad on the rest of the strip then touched the obstruction. The cure is in the layout: Metal2 of other nets kept clear of the outputs as well as of the inputs.
+
 ``fendo.finish`` stretches each input pad up and down along free Metal1 and then widens it sideways to at most 0.46 um. Every step keeps M1.b (0.18 um) from all other Metal1, the rails included, and M1.e (0.22 um) where the parallel run exceeds 1 um. Outputs keep their pads, because a trial that stretched Z gave ``DRT-0085`` (no valid access pattern) in two placements. The pads grown to the minimum Metal1 area now count the rails as neighbours as well. The current ``dor8_1`` pins are:
 
 .. list-table::

@@ -199,8 +199,10 @@ def box(values):
 # log reading
 
 STEPS = ["read", "floorplan", "pdn", "place", "pin_access", "global_route", "detailed_route", "done"]
+BLOCK_STEPS = ["read", "floorplan", "pdn", "place", "fill", "pin_access", "global_route", "detailed_route", "write",
+               "done"]
 
-STEP = re.compile(r"route_trial: step (\w+) at (\d+(?:\.\d+)?) s")
+STEP = r"{}: step (\w+) at (\d+(?:\.\d+)?) s"
 START = re.compile(r"\[INFO DRT-0195\] Start (\d+)(?:st|nd|rd|th) (\w+(?: \w+)*) iteration\.")
 SKIP = re.compile(r"\[INFO DRT-0200\] Skipping iteration (\d+)")
 COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
@@ -209,7 +211,8 @@ PINS_WITHOUT_ACCESS = re.compile(r"#(stdCellPinNoAp|macroNoAp)\s+= (\d+)")
 COMPLETE = "[INFO DRT-0198] Complete detail routing."
 
 
-def parse_log(text):
+def parse_log(text, prefix="route_trial", names=STEPS):
+    mark = re.compile(STEP.format(prefix))
     steps = {}
     iterations = []
     skipped = []
@@ -222,13 +225,13 @@ def parse_log(text):
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
 
-        if line.startswith("route_trial:"):
-            found = STEP.fullmatch(line)
-            if not found or found.group(1) not in STEPS:
+        if line.startswith(f"{prefix}: step"):
+            found = mark.fullmatch(line)
+            if not found or found.group(1) not in names:
                 problems.append(f"line {number}: unreadable step mark: {line}")
                 continue
             name = found.group(1)
-            expected = STEPS[len(steps)] if len(steps) < len(STEPS) else None
+            expected = names[len(steps)] if len(steps) < len(names) else None
             if name != expected:
                 problems.append(f"line {number}: step {name} where {expected} was due")
             steps[name] = float(found.group(2))
@@ -280,7 +283,7 @@ def parse_log(text):
         elif line.startswith("[ERROR"):
             problems.append(f"line {number}: {line}")
 
-    missing = [name for name in STEPS if name not in steps]
+    missing = [name for name in names if name not in steps]
     if missing:
         problems.append(f"the log ends before step {missing[0]}")
     if "detailed_route" in steps:
@@ -410,7 +413,57 @@ def table(blocks):
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows)
 
 
+# the pe64 blocks of block/flow.tcl
+
+def read_block_log(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TrialError(f"cannot read {path}: {error.strerror}") from None
+    block = parse_log(text, prefix="block", names=BLOCK_STEPS)
+    block["seconds"] = max(block["steps"].values(), default=0.0)
+    return block
+
+
+def iteration_limit(kit_log):
+    """The last iteration of the Fendo block: the kit block's zero plus the slack (iterations count from 0)."""
+    control = read_block_log(kit_log)
+    if control["problems"] or control["pin_access"]:
+        raise TrialError(f"{kit_log}: " + "; ".join(control["problems"] + control["pin_access"]))
+    if control["zero_iteration"] is None:
+        raise TrialError(f"{kit_log}: the kit block never reached zero violations")
+    return control["zero_iteration"] + SLACK
+
+
+def compare_blocks(kit_log, fendo_log):
+    control = read_block_log(kit_log)
+    fendo = read_block_log(fendo_log)
+    passed, reasons = verdict(fendo, control)
+    print(table([("kit block", control), ("Fendo block", fendo)]))
+    for reason in reasons:
+        print(f"  {reason}")
+    print(f"route_trial: pe64 {'pass' if passed else 'fail'}")
+    return 0 if passed else 1
+
+
 def main(argv=None):
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv[:1] in (["--limit"], ["--compare"]):
+        blocks = argparse.ArgumentParser(prog="python -m fendo.route_trial")
+        blocks.add_argument("--limit", metavar="KIT_LOG", help="print the Fendo block's iteration limit")
+        blocks.add_argument("--compare", nargs=2, metavar=("KIT_LOG", "FENDO_LOG"),
+                            help="judge the Fendo pe64 block against the kit block")
+        args = blocks.parse_args(argv)
+        try:
+            if args.limit:
+                print(iteration_limit(args.limit))
+                return 0
+            return compare_blocks(*args.compare)
+        except TrialError as error:
+            print(f"route_trial: {error}", file=sys.stderr)
+            return 2
+
     parser = argparse.ArgumentParser(prog="python -m fendo.route_trial")
     parser.add_argument("--cell", default=CELL, help="the library cell under trial")
     parser.add_argument("--lef", help="its abstract (default cells/CELL/CELL.lef)")

@@ -393,3 +393,75 @@ def test_dpe8_1_blocks_elaborate(kit_only, tmp_path):
     netlist = tmp_path / "route_trial.v"
     netlist.write_text(route_trial.netlist(3, kit_only, cell="dpe8_1"))
     compile_bench([netlist, ROOT / "cells" / "dpe8_1" / "dpe8_1.v"], "route_trial", tmp_path)
+
+
+# the pe64 blocks
+
+BLOCK_KIT_LOG = (CASES / "block_kit.log").read_text()
+
+
+def block_log(counts):
+    # the recorded kit block up to detailed routing, then the given iterations
+    head = BLOCK_KIT_LOG[:BLOCK_KIT_LOG.index("block: step detailed_route")]
+    lines = ["block: step detailed_route at 14.2 s", "[INFO DRT-0194] Start detail routing."]
+    for index, count in enumerate(counts):
+        lines.append(f"[INFO DRT-0195] Start {ordinal(index)} optimization iteration.")
+        lines.append(f"[INFO DRT-0199]   Number of violations = {count}.")
+    lines += ["[INFO DRT-0198] Complete detail routing.", "block: step write at 90.0 s", "block: step done at 90.0 s"]
+    return head + "\n".join(lines) + "\n"
+
+
+def write_logs(tmp_path, kit, fendo):
+    paths = tmp_path / "kit.log", tmp_path / "fendo.log"
+    for path, text in zip(paths, (kit, fendo)):
+        path.write_text(text)
+    return [str(path) for path in paths]
+
+
+def test_recorded_kit_block_sets_the_limit(tmp_path, capsys):
+    # the kit block reached zero at iteration 3, so the Fendo block may take iterations 0 to 8
+    kit, _ = write_logs(tmp_path, BLOCK_KIT_LOG, "")
+    assert route_trial.main(["--limit", kit]) == 0
+    assert capsys.readouterr().out.strip() == "8"
+
+
+def test_block_at_the_kit_block_plus_five_passes(tmp_path):
+    logs = write_logs(tmp_path, BLOCK_KIT_LOG, block_log([60 - index for index in range(8)] + [0]))
+    assert route_trial.main(["--compare", *logs]) == 0
+
+
+def test_block_one_past_the_limit_fails(tmp_path, capsys):
+    logs = write_logs(tmp_path, BLOCK_KIT_LOG, block_log([60 - index for index in range(9)] + [0]))
+    assert route_trial.main(["--compare", *logs]) == 1
+    assert "later than 8" in capsys.readouterr().out
+
+
+def test_blocks_in_both_orders(tmp_path):
+    # a control that needs ten iterations lets a block that needs four pass, and not the other way round
+    early, late = block_log([9, 5, 2, 0]), block_log([40 - index for index in range(10)] + [0])
+    assert route_trial.main(["--compare", *write_logs(tmp_path, late, early)]) == 0
+    assert route_trial.main(["--compare", *write_logs(tmp_path, early, late)]) == 1
+
+
+def test_block_with_violations_left_fails(tmp_path, capsys):
+    logs = write_logs(tmp_path, BLOCK_KIT_LOG, block_log([585, 545, 520, 456, 409, 397, 397, 397, 394, 384, 324]))
+    assert route_trial.main(["--compare", *logs]) == 1
+    assert "ends with 324 violations" in capsys.readouterr().out
+
+
+def test_kit_block_that_never_reaches_zero_sets_no_limit(tmp_path):
+    kit, _ = write_logs(tmp_path, block_log([30, 4, 2, 2]), "")
+    assert route_trial.main(["--limit", kit]) == 2
+
+
+def test_missing_block_log_fails(tmp_path):
+    assert route_trial.main(["--limit", str(tmp_path / "none.log")]) == 2
+    kit, _ = write_logs(tmp_path, BLOCK_KIT_LOG, "")
+    assert route_trial.main(["--compare", kit, str(tmp_path / "none.log")]) == 2
+
+
+def test_garbled_block_log_fails(tmp_path):
+    kit, _ = write_logs(tmp_path, BLOCK_KIT_LOG.replace("block: step fill at", "block: step fill after"), "")
+    assert route_trial.main(["--limit", kit]) == 2
+    cut = BLOCK_KIT_LOG[:BLOCK_KIT_LOG.index("block: step write")]
+    assert route_trial.main(["--compare", *write_logs(tmp_path, BLOCK_KIT_LOG, cut)]) == 1
