@@ -445,6 +445,40 @@ Pins
 
 A row cell is only useful where a block router reaches its pins. ``fendo.lef`` writes a signal pin as every Metal1 shape of its net, found by tracing the finished layout through contacts, Via1 and Metal2 (``fendo.nets``), and writes the net's own Metal2 under the same PIN. Every other shape is an obstruction. Inputs carry ``ANTENNAGATEAREA`` (the gate area on the net) and outputs ``ANTENNADIFFAREA`` (the diffusion on the net), measured from the layout, so ``dor8_1`` gives 0.065 um2 for A0 to A7, 0.1508 um2 for CLK and 0.5197 um2 for Z.
 
+Other nets' metal is written the way a router reads it. On Metal1 and Metal2 every gap that a wire cannot use with its spacing on both sides (under 0.52 um on Metal1 and 0.62 um on Metal2) is filled, except within the spacing and a via's end enclosure of a signal pin (0.235 um on Metal1, 0.265 um on Metal2), so a via pad on a pin meets the same obstruction as before. The cell's Via1 and Via2 cuts are written on their own layers, so the router keeps the cut spacing to them and never stacks a via over one of the cell's own. The merged obstructions of ``dpe8_1`` went from 534 corners on Metal1 and 462 on Metal2 to 400 and 374, and those of ``dor8_1`` from 70 and 56 to 30 and 54.
+
+The fill did not shorten pin access. On 2026-12-21 the probe of ``dpe8_1`` in row 2 at x phase 0 (two placements, one thread, ``python -m fendo.probe dpe8_1 --rows 2 --phases 0 --threads 1``) took 123 s with the drawn obstructions and 124 s with the filled ones and the cuts, and all 112 cases of ``dor8_1`` took 63.6 s and 60.5 s on two threads. Variants of the ``dpe8_1`` abstract, which were not true of the layout and were run only to find the cause, placed the time:
+
+.. list-table:: Pin access of ``dpe8_1`` in row 2 at x phase 0, one thread (2026-12-21)
+   :header-rows: 1
+
+   * - Abstract
+     - Access points generated
+     - Time
+   * - filled obstructions (as committed)
+     - 3078
+     - 124 s
+   * - no obstructions
+     - 361
+     - 3.3 s
+   * - Metal1 obstructions alone
+     - 363
+     - 11 s
+   * - Metal2 obstructions alone
+     - 3050
+     - 112 s
+   * - Metal2 obstructions removed within 0.4 um of EP0 to EP7
+     - 376
+     - 8.7 s
+   * - Metal2 obstructions removed within 0.4 um of P0 to P7
+     - 3078
+     - 132 s
+   * - Metal2 obstructions removed within 0.4 um of CLK and LA
+     - 3064
+     - 122 s
+
+OpenROAD generates access points in rounds of costlier kinds until a pin has enough valid ones, so a pin with few valid points costs every round. The outputs EP0 to EP7 are long Metal1 strips that the slices' own Metal2 crosses, and their access points are what cost the time. A Metal2 strip over them cannot be written away in the abstract. Writing the covered part of each EP strip as an obstruction instead of a pin cut the time to 18 s but left EP0 without an access point in both placements, because a via's pad on the rest of the strip then touched the obstruction. The cure is in the layout: Metal2 of other nets kept clear of the outputs as well as of the inputs.
+
 ``fendo.finish`` stretches each input pad up and down along free Metal1 and then widens it sideways to at most 0.46 um. Every step keeps M1.b (0.18 um) from all other Metal1, the rails included, and M1.e (0.22 um) where the parallel run exceeds 1 um. Outputs keep their pads, because a trial that stretched Z gave ``DRT-0085`` (no valid access pattern) in two placements. The pads grown to the minimum Metal1 area now count the rails as neighbours as well. The current ``dor8_1`` pins are:
 
 .. list-table::
@@ -510,9 +544,27 @@ The first column took six passes and 3959 s, the second four passes and 2171 s, 
 Route trial
 ~~~~~~~~~~~
 
-``fendo.route_trial`` is the probe's second source. It builds two small blocks on the same floorplan (75.4 um by 75.6 um core, the platform's ``make_tracks.tcl``, ``fastroute.tcl`` and ``pdn.tcl``, about 60% utilisation). The first has five ``dor8_1``, each fed by eight ``sg13g2_dfrbp_1`` and a toggling clock flop and read by a flop, with ``sg13g2_xor2_1`` gates mixing the results. The second has two ``sg13g2_nor4_1``, one ``sg13g2_nand2_1`` and one ``sg13g2_and2_1`` in place of each ``dor8_1``. Both are placed and routed by OpenROAD on two threads with at most 20 detailed-route iterations, and the Fendo block passes when it reaches zero violations no later than five iterations after the control.
+``fendo.route_trial`` is the probe's second source. For one row cell of the library (``--cell``, ``dor8_1`` by default) it builds two small blocks on the same floorplan, whose core is sized from the Fendo block's cell area at 60% utilisation, with the platform's ``make_tracks.tcl``, ``fastroute.tcl`` and ``pdn.tcl``. In the Fendo block a few instances of the cell each have every data input fed by a ``sg13g2_dfrbp_1``, CLK by a toggling flop and every output read by a flop, and ``sg13g2_xor2_1`` gates mix the results into the inputs, so no input is tied. The kit-only control has kit gates of the same function in place of each instance. Both are placed and routed by OpenROAD on two threads with at most 20 detailed-route iterations, and the Fendo block passes when it reaches zero violations no later than five iterations after the control. ``make route-trial`` runs every cell in ``[library] cells`` of the sign-off configuration, and ``make test`` runs each as the check ``route_trial:CELL``.
 
-.. list-table:: Route trial (runs of 2026-12-20, two threads)
+.. list-table:: Blocks of the route trial
+   :header-rows: 1
+
+   * - Cell
+     - Fendo block
+     - Kit gates in place of one instance
+     - Core
+   * - ``dor8_1``
+     - five instances, 50 flops
+     - two ``sg13g2_nor4_1``, one ``sg13g2_nand2_1``, one ``sg13g2_and2_1`` with CLK
+     - 75.36 um by 75.60 um
+   * - ``dpe8_1``
+     - three instances, 54 flops
+     - the skip chain of the cell's model, CLK and LA into one ``sg13g2_and2_1`` at its head, seven ``sg13g2_nor2b_1`` along it and one ``sg13g2_and2_1`` for each EP output
+     - 78.72 um by 79.38 um
+
+The kit gates of each cell are written once, and the tests simulate them with Icarus Verilog against the cell's own model on every input vector (512 for ``dor8_1``, 1,024 for ``dpe8_1``).
+
+.. list-table:: Route trial of ``dor8_1`` (runs of 2026-12-20, two threads)
    :header-rows: 1
 
    * - Abstract
@@ -529,6 +581,29 @@ Route trial
      - 46, 6, 3, 0 (zero at iteration 3)
 
 Each block takes 50 s to 80 s. The diagnostic shows that the router copes with this small block once the cell's Metal2 is out of its way, so the Metal2 of ``dor8_1`` is what stands between the cell and a routed block.
+
+``dpe8_1`` was tried on 2026-12-21 with the committed abstract, by ``python -m fendo.route_trial --cell dpe8_1 --lef build/lef/dpe8_1.lef --out build/route_trial_dpe`` held to two cores (``taskset -c 6,7``) of a machine that ran other jobs as well. Every pin of the three instances had an access point, but the Fendo block still had 76 violations after the last of its 21 iterations (0 to 20), while the control reached zero at iteration 2, so the trial fails and ``signoff/pending`` holds the row ``route_trial:dpe8_1``. All 76 violations lie inside the outlines of the three ``dpe8_1`` (54 Metal2 shorts, 20 Metal2 and 2 Metal3 spacing violations), and 66 of them are between a Metal2 wire of an EP output (42) or a P input (24) and the cell's own Metal2 shapes. ``make route-trial``, on the same two cores, ran the trial again on the same day and gave the same counts at every iteration and the same ``drc.rpt``. In that run ``dor8_1`` passed with the counts of its committed drawing (27 and 0 for the control, 42, 7, 1 and 0 for the Fendo block, 67 s). The times in the table come from the step marks in OpenROAD's log.
+
+.. list-table:: Route trial of ``dpe8_1`` (runs of 2026-12-21, two threads, committed abstract)
+   :header-rows: 1
+
+   * - Block
+     - Violations at iterations 0 to 20
+     - Pin access
+     - Detailed routing
+     - Whole block
+   * - kit-only control
+     - 28, 3, 0 (zero at iteration 2)
+     - 65 s, 30 s in the second run
+     - 9.5 s, 4.9 s
+     - 75 s, 35 s
+   * - Fendo block
+     - 231, 130, 167, 139, 139, 126, 122, 115, 96, 89, 83, 78, 70, 68, 68, 64, 64, 153, 107, 100, 76
+     - 230 s, 213 s
+     - 465 s, 409 s
+     - 696 s, 622 s
+
+The whole trial took 772 s and 658 s. Pin access of the Fendo block takes 165 s and 183 s longer than the control's, about 60 s for each ``dpe8_1`` instance, against about 90 s a placement in the probe on the same slices.
 
 Metal2 study
 ~~~~~~~~~~~~
@@ -665,9 +740,9 @@ A run of ``.ci/run`` in a fresh clone of commit ``1fc117d`` on 2026-12-20, with 
    * - pin-access probe, first pass of each cell
      - 29 min
      - about 200 s measured for ``dor8_1``, and 170 s for four placements of ``dpe8_1`` on the slices of 2026-12-20, 387 s on those of 2026-12-21
-   * - route trial
-     - 2 min
-     - 120 s measured
+   * - route trial, every cell
+     - 13 min
+     - 120 s measured for ``dor8_1`` on 2026-12-20, and 658 s for ``dpe8_1`` on 2026-12-21 (Route trial)
    * - characterise ten cells at two corners
      - 73 min
      - 436 s measured for ``dor8_1`` on two workers
@@ -681,7 +756,7 @@ A run of ``.ci/run`` in a fresh clone of commit ``1fc117d`` on 2026-12-20, with 
      - 4 min
      - 188 s measured
    * - total
-     - 188 min
+     - 199 min
      -
 
 The budget does not close. Characterisation is now the largest line: ``fendo.characterise`` runs each table point of each of the eight inputs as its own transient with a settling time before every edge, and ten cells at its present rate would take about an hour and a half. The probe's pin-access passes are the second largest line. Running the inputs of one table point as parallel instances in one transient, and sharing the settling time between points, are the next cuts. The probe's line assumes that every cell's pins are as reachable as those of ``dor8_1`` now are.

@@ -486,111 +486,108 @@ MACRO dpe8_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.95 0.58 2.25 0.93 ;
-      RECT 4.95 0.58 5.25 0.99 ;
-      RECT 7.95 0.58 8.18 0.92 ;
-      RECT 8.18 0.58 8.25 0.88 ;
-      RECT 13.35 0.58 13.58 0.92 ;
-      RECT 13.58 0.58 13.65 0.88 ;
-      RECT 18.75 0.58 18.98 0.92 ;
-      RECT 18.98 0.58 19.05 0.88 ;
-      RECT 24.15 0.58 24.38 0.92 ;
-      RECT 24.38 0.58 24.45 0.88 ;
-      RECT 29.55 0.58 29.78 0.92 ;
-      RECT 29.78 0.58 29.85 0.88 ;
-      RECT 34.95 0.58 35.18 0.92 ;
-      RECT 35.18 0.58 35.25 0.88 ;
-      RECT 6.15 0.63 6.45 0.76 ;
-      RECT 11.55 0.63 11.85 0.76 ;
-      RECT 16.95 0.63 17.25 0.76 ;
-      RECT 22.35 0.63 22.65 0.76 ;
-      RECT 27.75 0.63 28.05 0.76 ;
-      RECT 33.15 0.63 33.45 0.76 ;
-      RECT 38.55 0.63 38.85 0.99 ;
-      RECT 4.12 0.65 4.58 0.97 ;
-      RECT 0.15 0.69 0.45 0.99 ;
-      RECT 4.58 0.69 4.65 0.97 ;
-      RECT 5.25 0.69 5.85 0.99 ;
-      RECT 9.75 0.69 10.05 0.99 ;
-      RECT 10.35 0.69 11.25 0.99 ;
-      RECT 15.15 0.69 15.45 0.99 ;
-      RECT 15.75 0.69 16.65 0.99 ;
-      RECT 20.55 0.69 20.85 0.99 ;
-      RECT 21.15 0.69 22.05 0.99 ;
-      RECT 25.95 0.69 26.25 0.99 ;
-      RECT 26.55 0.69 27.45 0.99 ;
-      RECT 31.35 0.69 31.65 0.99 ;
-      RECT 31.95 0.69 32.85 0.99 ;
-      RECT 36.75 0.69 37.05 0.99 ;
-      RECT 37.35 0.69 38.25 0.99 ;
-      RECT 6.15 0.76 6.68 0.93 ;
+      RECT 0.15 0.4 0.45 0.99 ;
+      RECT 0.45 0.4 0.57 1.41 ;
+      RECT 1.95 0.4 2.25 0.9 ;
+      RECT 4.12 0.4 6.45 0.76 ;
+      RECT 7.95 0.4 8.18 0.92 ;
+      RECT 8.18 0.4 8.25 0.88 ;
+      RECT 8.25 0.4 8.37 0.78 ;
+      RECT 9.75 0.4 11.85 0.76 ;
+      RECT 13.35 0.4 13.58 0.92 ;
+      RECT 13.58 0.4 13.65 0.88 ;
+      RECT 13.65 0.4 13.77 0.78 ;
+      RECT 15.15 0.4 17.25 0.76 ;
+      RECT 18.75 0.4 18.98 0.92 ;
+      RECT 18.98 0.4 19.05 0.88 ;
+      RECT 19.05 0.4 19.17 0.78 ;
+      RECT 20.55 0.4 22.65 0.76 ;
+      RECT 24.15 0.4 24.38 0.92 ;
+      RECT 24.38 0.4 24.45 0.88 ;
+      RECT 24.45 0.4 24.57 0.78 ;
+      RECT 25.95 0.4 28.05 0.76 ;
+      RECT 29.55 0.4 29.78 0.92 ;
+      RECT 29.78 0.4 29.85 0.88 ;
+      RECT 29.85 0.4 29.97 0.78 ;
+      RECT 31.35 0.4 33.45 0.76 ;
+      RECT 34.95 0.4 35.18 0.92 ;
+      RECT 35.18 0.4 35.25 0.88 ;
+      RECT 35.25 0.4 35.37 0.78 ;
+      RECT 36.75 0.4 38.55 0.935 ;
+      RECT 38.55 0.4 38.62 0.99 ;
+      RECT 38.62 0.4 38.85 1.95 ;
+      RECT 4.12 0.76 6.52 0.93 ;
+      RECT 6.52 0.76 6.68 2.23 ;
       RECT 7.72 0.76 7.95 1.11 ;
-      RECT 11.55 0.76 12.08 0.93 ;
+      RECT 9.75 0.76 11.92 0.93 ;
+      RECT 11.92 0.76 12.08 2.23 ;
       RECT 13.12 0.76 13.35 1.11 ;
-      RECT 16.95 0.76 17.48 0.93 ;
+      RECT 15.15 0.76 17.32 0.93 ;
+      RECT 17.32 0.76 17.48 2.23 ;
       RECT 18.52 0.76 18.75 1.11 ;
-      RECT 22.35 0.76 22.88 0.93 ;
+      RECT 20.55 0.76 22.72 0.93 ;
+      RECT 22.72 0.76 22.88 2.23 ;
       RECT 23.92 0.76 24.15 1.11 ;
-      RECT 27.75 0.76 28.28 0.93 ;
+      RECT 25.95 0.76 28.12 0.93 ;
+      RECT 28.12 0.76 28.28 2.23 ;
       RECT 29.32 0.76 29.55 1.11 ;
-      RECT 33.15 0.76 33.68 0.93 ;
+      RECT 31.35 0.76 33.52 0.93 ;
+      RECT 33.52 0.76 33.68 2.23 ;
       RECT 34.72 0.76 34.95 1.11 ;
-      RECT 2.55 0.9 2.85 1.18 ;
-      RECT 6.52 0.93 6.68 2.23 ;
-      RECT 11.92 0.93 12.08 2.23 ;
-      RECT 17.32 0.93 17.48 2.23 ;
-      RECT 22.72 0.93 22.88 2.23 ;
-      RECT 28.12 0.93 28.28 2.23 ;
-      RECT 33.52 0.93 33.68 2.23 ;
-      RECT 3.82 0.97 4.65 0.99 ;
+      RECT 1.95 0.9 2.55 0.93 ;
+      RECT 2.55 0.9 2.97 0.96 ;
+      RECT 4.12 0.93 6.265 1.13 ;
+      RECT 9.75 0.93 11.665 0.99 ;
+      RECT 15.15 0.93 17.065 0.99 ;
+      RECT 20.55 0.93 22.465 0.99 ;
+      RECT 25.95 0.93 27.865 0.99 ;
+      RECT 31.35 0.93 33.265 0.99 ;
+      RECT 36.75 0.935 38.25 0.99 ;
+      RECT 0.57 0.96 0.75 1.41 ;
+      RECT 2.55 0.96 3.45 0.97 ;
+      RECT 2.55 0.97 4.12 1.13 ;
       RECT 0.22 0.99 0.45 1.34 ;
-      RECT 3.82 0.99 3.98 1.34 ;
-      RECT 3.98 0.99 4.28 1.13 ;
-      RECT 5.55 0.99 5.85 1.14 ;
-      RECT 10.95 0.99 11.25 1.14 ;
-      RECT 16.35 0.99 16.65 1.14 ;
-      RECT 21.75 0.99 22.05 1.14 ;
-      RECT 27.15 0.99 27.45 1.14 ;
-      RECT 32.55 0.99 32.85 1.14 ;
-      RECT 0.45 1.11 0.75 1.41 ;
+      RECT 10.35 0.99 11.665 1.53 ;
+      RECT 15.75 0.99 17.065 1.53 ;
+      RECT 21.15 0.99 22.465 1.53 ;
+      RECT 26.55 0.99 27.865 1.53 ;
+      RECT 31.95 0.99 33.265 1.53 ;
+      RECT 37.35 0.99 37.635 1.32 ;
       RECT 7.65 1.11 7.95 1.41 ;
       RECT 13.05 1.11 13.35 1.41 ;
       RECT 18.45 1.11 18.75 1.41 ;
       RECT 23.85 1.11 24.15 1.41 ;
       RECT 29.25 1.11 29.55 1.41 ;
       RECT 34.65 1.11 34.95 1.41 ;
-      RECT 39.15 1.11 39.45 1.41 ;
-      RECT 5.62 1.14 5.85 1.55 ;
-      RECT 11.02 1.14 11.25 1.55 ;
-      RECT 16.42 1.14 16.65 1.55 ;
-      RECT 21.82 1.14 22.05 1.55 ;
-      RECT 27.22 1.14 27.45 1.55 ;
-      RECT 32.62 1.14 32.85 1.55 ;
-      RECT 2.55 1.18 3.82 1.2 ;
-      RECT 38.92 1.18 39.15 1.41 ;
-      RECT 2.62 1.2 3.82 1.34 ;
-      RECT 4.65 1.32 5.25 1.62 ;
-      RECT 5.85 1.32 6.15 1.62 ;
-      RECT 10.35 1.32 10.65 1.62 ;
-      RECT 11.25 1.32 11.55 1.62 ;
-      RECT 15.75 1.32 16.05 1.62 ;
-      RECT 16.65 1.32 16.95 1.62 ;
-      RECT 21.15 1.32 21.45 1.62 ;
-      RECT 22.05 1.32 22.35 1.62 ;
-      RECT 26.55 1.32 26.85 1.62 ;
-      RECT 27.45 1.32 27.75 1.62 ;
-      RECT 31.95 1.32 32.25 1.62 ;
-      RECT 32.85 1.32 33.15 1.62 ;
+      RECT 38.85 1.11 39.08 1.55 ;
+      RECT 39.08 1.11 39.45 1.41 ;
+      RECT 2.55 1.13 3.98 1.2 ;
+      RECT 4.65 1.13 5.85 1.55 ;
+      RECT 5.85 1.13 6.265 1.62 ;
+      RECT 2.62 1.2 3.98 1.34 ;
       RECT 37.35 1.32 37.65 1.62 ;
-      RECT 38.62 1.39 38.92 1.55 ;
-      RECT 38.92 1.41 39.08 1.55 ;
-      RECT 10.05 1.53 10.35 1.83 ;
-      RECT 15.45 1.53 15.75 1.83 ;
-      RECT 20.85 1.53 21.15 1.83 ;
-      RECT 26.25 1.53 26.55 1.83 ;
-      RECT 31.65 1.53 31.95 1.83 ;
+      RECT 10.05 1.53 11.665 1.55 ;
+      RECT 15.45 1.53 17.065 1.55 ;
+      RECT 20.85 1.53 22.465 1.55 ;
+      RECT 26.25 1.53 27.865 1.55 ;
+      RECT 31.65 1.53 33.265 1.55 ;
       RECT 37.05 1.53 37.35 1.83 ;
-      RECT 38.62 1.55 38.78 1.95 ;
+      RECT 4.65 1.55 5.25 1.62 ;
+      RECT 10.05 1.55 10.35 1.83 ;
+      RECT 10.35 1.55 10.65 1.62 ;
+      RECT 11.25 1.55 11.665 1.62 ;
+      RECT 15.45 1.55 15.75 1.83 ;
+      RECT 15.75 1.55 16.05 1.62 ;
+      RECT 16.65 1.55 17.065 1.62 ;
+      RECT 20.85 1.55 21.15 1.83 ;
+      RECT 21.15 1.55 21.45 1.62 ;
+      RECT 22.05 1.55 22.465 1.62 ;
+      RECT 26.25 1.55 26.55 1.83 ;
+      RECT 26.55 1.55 26.85 1.62 ;
+      RECT 27.45 1.55 27.865 1.62 ;
+      RECT 31.65 1.55 31.95 1.83 ;
+      RECT 31.95 1.55 32.25 1.62 ;
+      RECT 32.85 1.55 33.265 1.62 ;
       RECT 10.35 1.62 10.58 1.76 ;
       RECT 15.75 1.62 15.98 1.76 ;
       RECT 21.15 1.62 21.38 1.76 ;
@@ -604,9 +601,8 @@ MACRO dpe8_1
       RECT 25.05 1.95 25.35 2.25 ;
       RECT 30.45 1.95 30.75 2.25 ;
       RECT 35.85 1.95 36.15 2.25 ;
-      RECT 38.55 1.95 38.69 2.25 ;
-      RECT 38.69 1.95 38.85 2.37 ;
-      RECT 38.85 2.09 39.01 2.37 ;
+      RECT 38.55 1.95 38.85 2.25 ;
+      RECT 38.85 2.09 39.01 2.7 ;
       RECT 6.52 2.23 6.82 2.39 ;
       RECT 6.82 2.23 6.98 2.44 ;
       RECT 8.62 2.23 8.85 2.39 ;
@@ -632,34 +628,34 @@ MACRO dpe8_1
       RECT 25.05 2.25 25.28 2.39 ;
       RECT 30.45 2.25 30.68 2.39 ;
       RECT 35.85 2.25 36.08 2.39 ;
-      RECT 0.45 2.37 0.75 2.67 ;
-      RECT 3.45 2.37 3.75 2.67 ;
-      RECT 38.69 2.37 39.15 2.44 ;
+      RECT 38.69 2.25 38.85 2.7 ;
+      RECT 0.45 2.37 0.57 2.88 ;
+      RECT 0.57 2.37 0.75 2.82 ;
+      RECT 3.45 2.37 3.57 3.38 ;
+      RECT 3.57 2.37 3.75 2.82 ;
+      RECT 39.01 2.37 39.15 2.7 ;
       RECT 8.62 2.39 8.78 2.63 ;
       RECT 14.02 2.39 14.18 2.63 ;
       RECT 19.42 2.39 19.58 2.63 ;
       RECT 24.82 2.39 24.98 2.63 ;
       RECT 30.22 2.39 30.38 2.63 ;
       RECT 35.62 2.39 35.78 2.63 ;
-      RECT 39.45 2.4 39.75 2.53 ;
+      RECT 39.15 2.4 39.75 2.7 ;
       RECT 0.22 2.44 0.45 2.58 ;
       RECT 2.32 2.44 3.08 2.6 ;
-      RECT 3.08 2.44 3.45 3.09 ;
+      RECT 3.08 2.44 3.45 3.38 ;
       RECT 6.82 2.44 7.28 2.47 ;
       RECT 12.22 2.44 12.68 2.47 ;
       RECT 17.62 2.44 18.08 2.47 ;
       RECT 23.02 2.44 23.48 2.47 ;
       RECT 28.42 2.44 28.88 2.47 ;
       RECT 33.82 2.44 34.28 2.47 ;
-      RECT 38.69 2.44 39.45 2.53 ;
       RECT 6.82 2.47 8.62 2.6 ;
       RECT 12.22 2.47 14.02 2.6 ;
       RECT 17.62 2.47 19.42 2.6 ;
       RECT 23.02 2.47 24.82 2.6 ;
       RECT 28.42 2.47 30.22 2.6 ;
       RECT 33.82 2.47 35.62 2.6 ;
-      RECT 38.85 2.53 39.45 2.6 ;
-      RECT 39.45 2.53 39.75 2.7 ;
       RECT 0.15 2.58 0.45 2.88 ;
       RECT 2.62 2.6 3.08 2.93 ;
       RECT 7.12 2.6 8.62 2.63 ;
@@ -668,14 +664,12 @@ MACRO dpe8_1
       RECT 23.32 2.6 24.82 2.63 ;
       RECT 28.72 2.6 30.22 2.63 ;
       RECT 34.12 2.6 35.62 2.63 ;
-      RECT 38.85 2.6 39.15 2.67 ;
       RECT 7.185 2.63 8.18 2.7 ;
       RECT 12.585 2.63 13.58 2.7 ;
       RECT 17.985 2.63 18.98 2.7 ;
       RECT 23.385 2.63 24.38 2.7 ;
       RECT 28.785 2.63 29.78 2.7 ;
       RECT 34.185 2.63 35.18 2.7 ;
-      RECT 38.85 2.67 39.08 3.02 ;
       RECT 7.35 2.7 7.65 3 ;
       RECT 7.65 2.7 8.18 2.81 ;
       RECT 12.75 2.7 13.05 3 ;
@@ -688,91 +682,186 @@ MACRO dpe8_1
       RECT 29.25 2.7 29.78 2.81 ;
       RECT 34.35 2.7 34.65 3 ;
       RECT 34.65 2.7 35.18 2.81 ;
-      RECT 5.85 2.79 6.15 3.09 ;
-      RECT 11.25 2.79 11.55 3.09 ;
-      RECT 16.65 2.79 16.95 3.09 ;
-      RECT 22.05 2.79 22.35 3.09 ;
-      RECT 27.45 2.79 27.75 3.09 ;
-      RECT 32.85 2.79 33.15 3.09 ;
-      RECT 38.55 2.79 38.85 3.09 ;
-      RECT 6.15 2.8 6.45 3.1 ;
-      RECT 11.55 2.8 11.85 3.1 ;
-      RECT 16.95 2.8 17.25 3.1 ;
-      RECT 22.35 2.8 22.65 3.1 ;
-      RECT 27.75 2.8 28.05 3.1 ;
-      RECT 33.15 2.8 33.45 3.1 ;
+      RECT 38.69 2.7 38.85 3 ;
+      RECT 38.85 2.7 39.08 3.02 ;
+      RECT 5.85 2.79 6.265 3.38 ;
+      RECT 11.25 2.79 11.665 3.38 ;
+      RECT 16.65 2.79 17.065 3.38 ;
+      RECT 22.05 2.79 22.465 3.38 ;
+      RECT 27.45 2.79 27.865 3.38 ;
+      RECT 32.85 2.79 33.265 3.38 ;
+      RECT 38.55 2.79 38.69 3 ;
+      RECT 6.265 2.8 6.45 3.38 ;
+      RECT 11.665 2.8 11.85 3.38 ;
+      RECT 17.065 2.8 17.25 3.38 ;
+      RECT 22.465 2.8 22.65 3.38 ;
+      RECT 27.865 2.8 28.05 3.38 ;
+      RECT 33.265 2.8 33.45 3.38 ;
+      RECT 2.43 2.855 2.62 2.93 ;
+      RECT 6.45 2.855 6.57 3.38 ;
+      RECT 7.23 2.855 7.35 3 ;
+      RECT 11.85 2.855 11.97 3.38 ;
+      RECT 12.63 2.855 12.75 3 ;
+      RECT 17.25 2.855 17.37 3.38 ;
+      RECT 18.03 2.855 18.15 3 ;
+      RECT 22.65 2.855 22.77 3.38 ;
+      RECT 23.43 2.855 23.55 3 ;
+      RECT 28.05 2.855 28.17 3.38 ;
+      RECT 28.83 2.855 28.95 3 ;
+      RECT 33.45 2.855 33.57 3.38 ;
+      RECT 34.23 2.855 34.35 3 ;
       RECT 5.62 2.86 5.85 3.03 ;
       RECT 11.02 2.86 11.25 3.03 ;
       RECT 16.42 2.86 16.65 3.03 ;
       RECT 21.82 2.86 22.05 3.03 ;
       RECT 27.22 2.86 27.45 3.03 ;
       RECT 32.62 2.86 32.85 3.03 ;
+      RECT 38.43 3 38.85 3.38 ;
+    LAYER Via1 ;
+      RECT 1.405 0.685 1.595 0.875 ;
+      RECT 2.005 0.685 2.195 0.875 ;
+      RECT 38.605 0.685 38.795 0.875 ;
+      RECT 9.805 0.745 9.995 0.935 ;
+      RECT 15.205 0.745 15.395 0.935 ;
+      RECT 20.605 0.745 20.795 0.935 ;
+      RECT 26.005 0.745 26.195 0.935 ;
+      RECT 31.405 0.745 31.595 0.935 ;
+      RECT 36.805 0.745 36.995 0.935 ;
+      RECT 0.505 1.165 0.695 1.355 ;
+      RECT 7.105 1.165 7.295 1.355 ;
+      RECT 7.705 1.165 7.895 1.355 ;
+      RECT 12.505 1.165 12.695 1.355 ;
+      RECT 13.105 1.165 13.295 1.355 ;
+      RECT 17.905 1.165 18.095 1.355 ;
+      RECT 18.505 1.165 18.695 1.355 ;
+      RECT 23.305 1.165 23.495 1.355 ;
+      RECT 23.905 1.165 24.095 1.355 ;
+      RECT 28.705 1.165 28.895 1.355 ;
+      RECT 29.305 1.165 29.495 1.355 ;
+      RECT 34.105 1.165 34.295 1.355 ;
+      RECT 34.705 1.165 34.895 1.355 ;
+      RECT 4.705 1.375 4.895 1.565 ;
+      RECT 5.905 1.375 6.095 1.565 ;
+      RECT 11.305 1.375 11.495 1.565 ;
+      RECT 16.705 1.375 16.895 1.565 ;
+      RECT 22.105 1.375 22.295 1.565 ;
+      RECT 27.505 1.375 27.695 1.565 ;
+      RECT 32.905 1.375 33.095 1.565 ;
+      RECT 10.105 1.585 10.295 1.775 ;
+      RECT 15.505 1.585 15.695 1.775 ;
+      RECT 20.905 1.585 21.095 1.775 ;
+      RECT 26.305 1.585 26.495 1.775 ;
+      RECT 31.705 1.585 31.895 1.775 ;
+      RECT 37.105 1.585 37.295 1.775 ;
+      RECT 2.905 1.795 3.095 1.985 ;
+      RECT 38.605 2.005 38.795 2.195 ;
+      RECT 1.705 2.215 1.895 2.405 ;
+      RECT 5.905 2.215 6.095 2.405 ;
+      RECT 9.505 2.215 9.695 2.405 ;
+      RECT 11.305 2.215 11.495 2.405 ;
+      RECT 14.905 2.215 15.095 2.405 ;
+      RECT 16.705 2.215 16.895 2.405 ;
+      RECT 20.305 2.215 20.495 2.405 ;
+      RECT 22.105 2.215 22.295 2.405 ;
+      RECT 25.705 2.215 25.895 2.405 ;
+      RECT 27.505 2.215 27.695 2.405 ;
+      RECT 31.105 2.215 31.295 2.405 ;
+      RECT 32.905 2.215 33.095 2.405 ;
+      RECT 36.505 2.215 36.695 2.405 ;
+      RECT 0.505 2.425 0.695 2.615 ;
+      RECT 3.505 2.425 3.695 2.615 ;
+      RECT 38.905 2.425 39.095 2.615 ;
+      RECT 39.505 2.455 39.695 2.645 ;
+      RECT 5.905 2.845 6.095 3.035 ;
+      RECT 11.305 2.845 11.495 3.035 ;
+      RECT 16.705 2.845 16.895 3.035 ;
+      RECT 22.105 2.845 22.295 3.035 ;
+      RECT 27.505 2.845 27.695 3.035 ;
+      RECT 32.905 2.845 33.095 3.035 ;
     LAYER Metal2 ;
-      RECT 5.9 0.53 8.6 0.73 ;
-      RECT 8.6 0.53 8.8 0.83 ;
-      RECT 11.3 0.53 14 0.73 ;
-      RECT 14 0.53 14.2 0.83 ;
-      RECT 16.7 0.53 19.4 0.73 ;
-      RECT 19.4 0.53 19.6 0.83 ;
-      RECT 22.1 0.53 24.8 0.73 ;
-      RECT 24.8 0.53 25 0.83 ;
-      RECT 27.5 0.53 30.2 0.73 ;
-      RECT 30.2 0.53 30.4 0.83 ;
-      RECT 32.9 0.53 35.6 0.73 ;
-      RECT 35.6 0.53 35.8 0.83 ;
+      RECT 5.9 0.53 7.65 0.73 ;
+      RECT 7.65 0.53 8.8 0.83 ;
+      RECT 11.3 0.53 13.05 0.73 ;
+      RECT 13.05 0.53 14.2 0.83 ;
+      RECT 16.7 0.53 18.45 0.73 ;
+      RECT 18.45 0.53 19.6 0.83 ;
+      RECT 22.1 0.53 23.85 0.73 ;
+      RECT 23.85 0.53 25 0.83 ;
+      RECT 27.5 0.53 29.25 0.73 ;
+      RECT 29.25 0.53 30.4 0.83 ;
+      RECT 32.9 0.53 34.65 0.73 ;
+      RECT 34.65 0.53 35.8 0.83 ;
       RECT 1.95 0.63 2 0.93 ;
       RECT 2 0.63 2.25 0.94 ;
-      RECT 8.8 0.63 9.75 0.83 ;
-      RECT 9.75 0.63 10.05 0.99 ;
-      RECT 10.05 0.63 10.3 0.94 ;
-      RECT 14.2 0.63 15.15 0.83 ;
-      RECT 15.15 0.63 15.45 0.99 ;
-      RECT 15.45 0.63 15.7 0.94 ;
-      RECT 19.6 0.63 20.55 0.83 ;
-      RECT 20.55 0.63 20.85 0.99 ;
-      RECT 20.85 0.63 21.1 0.94 ;
-      RECT 25 0.63 25.95 0.83 ;
-      RECT 25.95 0.63 26.25 0.99 ;
-      RECT 26.25 0.63 26.5 0.94 ;
-      RECT 30.4 0.63 31.35 0.83 ;
-      RECT 31.35 0.63 31.65 0.99 ;
-      RECT 31.65 0.63 31.9 0.94 ;
-      RECT 35.8 0.63 36.75 0.83 ;
-      RECT 36.75 0.63 37.05 0.99 ;
-      RECT 37.05 0.63 37.3 0.94 ;
+      RECT 8.8 0.63 9.715 0.83 ;
+      RECT 9.715 0.63 9.945 1.125 ;
+      RECT 9.945 0.63 10.3 1.265 ;
+      RECT 14.2 0.63 15.115 0.83 ;
+      RECT 15.115 0.63 15.345 1.125 ;
+      RECT 15.345 0.63 15.7 1.265 ;
+      RECT 19.6 0.63 20.515 0.83 ;
+      RECT 20.515 0.63 20.745 1.125 ;
+      RECT 20.745 0.63 21.1 1.265 ;
+      RECT 25 0.63 25.915 0.83 ;
+      RECT 25.915 0.63 26.145 1.125 ;
+      RECT 26.145 0.63 26.5 1.265 ;
+      RECT 30.4 0.63 31.315 0.83 ;
+      RECT 31.315 0.63 31.545 1.125 ;
+      RECT 31.545 0.63 31.9 1.265 ;
+      RECT 35.8 0.63 36.715 0.83 ;
+      RECT 36.715 0.63 36.945 1.125 ;
+      RECT 36.945 0.63 37.3 1.265 ;
       RECT 38.55 0.63 38.6 0.93 ;
       RECT 38.6 0.63 38.85 0.94 ;
-      RECT 5.9 0.73 6.1 1.32 ;
-      RECT 11.3 0.73 11.5 1.32 ;
-      RECT 16.7 0.73 16.9 1.32 ;
-      RECT 22.1 0.73 22.3 1.32 ;
-      RECT 27.5 0.73 27.7 1.32 ;
-      RECT 32.9 0.73 33.1 1.32 ;
+      RECT 5.9 0.73 6.15 1.32 ;
+      RECT 11.3 0.73 11.55 1.32 ;
+      RECT 16.7 0.73 16.95 1.32 ;
+      RECT 22.1 0.73 22.35 1.32 ;
+      RECT 27.5 0.73 27.75 1.32 ;
+      RECT 32.9 0.73 33.15 1.32 ;
       RECT 2.25 0.74 3.1 0.94 ;
       RECT 38.85 0.74 40.1 0.94 ;
       RECT 40.1 0.74 40.3 1.99 ;
+      RECT 7.65 0.83 8.885 0.915 ;
+      RECT 13.05 0.83 14.285 0.915 ;
+      RECT 18.45 0.83 19.685 0.915 ;
+      RECT 23.85 0.83 25.085 0.915 ;
+      RECT 29.25 0.83 30.485 0.915 ;
+      RECT 34.65 0.83 35.885 0.915 ;
       RECT 4.4 0.89 4.9 1.32 ;
+      RECT 7.65 0.915 8.055 1.36 ;
+      RECT 8.055 0.915 8.655 1.125 ;
+      RECT 13.05 0.915 13.455 1.36 ;
+      RECT 13.455 0.915 14.055 1.125 ;
+      RECT 18.45 0.915 18.855 1.36 ;
+      RECT 18.855 0.915 19.455 1.125 ;
+      RECT 23.85 0.915 24.255 1.36 ;
+      RECT 24.255 0.915 24.855 1.125 ;
+      RECT 29.25 0.915 29.655 1.36 ;
+      RECT 29.655 0.915 30.255 1.125 ;
+      RECT 34.65 0.915 35.055 1.36 ;
+      RECT 35.055 0.915 35.655 1.125 ;
       RECT 2.9 0.94 3.1 1.36 ;
       RECT 0.45 1.11 0.75 1.41 ;
-      RECT 7.65 1.11 7.95 1.36 ;
-      RECT 13.05 1.11 13.35 1.36 ;
-      RECT 18.45 1.11 18.75 1.36 ;
-      RECT 23.85 1.11 24.15 1.36 ;
-      RECT 29.25 1.11 29.55 1.36 ;
-      RECT 34.65 1.11 34.95 1.36 ;
       RECT 3.1 1.16 3.7 1.36 ;
-      RECT 7.95 1.16 9.2 1.36 ;
-      RECT 9.2 1.16 9.4 1.57 ;
-      RECT 13.35 1.16 14.6 1.36 ;
-      RECT 14.6 1.16 14.8 1.57 ;
-      RECT 18.75 1.16 20 1.36 ;
-      RECT 20 1.16 20.2 1.57 ;
-      RECT 24.15 1.16 25.4 1.36 ;
-      RECT 25.4 1.16 25.6 1.57 ;
-      RECT 29.55 1.16 30.8 1.36 ;
-      RECT 30.8 1.16 31 1.57 ;
-      RECT 34.95 1.16 36.2 1.36 ;
-      RECT 36.2 1.16 36.4 1.57 ;
+      RECT 8.055 1.16 9.2 1.36 ;
+      RECT 9.2 1.16 9.4 1.37 ;
+      RECT 13.455 1.16 14.6 1.36 ;
+      RECT 14.6 1.16 14.8 1.37 ;
+      RECT 18.855 1.16 20 1.36 ;
+      RECT 20 1.16 20.2 1.37 ;
+      RECT 24.255 1.16 25.4 1.36 ;
+      RECT 25.4 1.16 25.6 1.37 ;
+      RECT 29.655 1.16 30.8 1.36 ;
+      RECT 30.8 1.16 31 1.37 ;
+      RECT 35.055 1.16 36.2 1.36 ;
+      RECT 36.2 1.16 36.4 1.37 ;
+      RECT 10.015 1.265 10.3 1.53 ;
+      RECT 15.415 1.265 15.7 1.53 ;
+      RECT 20.815 1.265 21.1 1.53 ;
+      RECT 26.215 1.265 26.5 1.53 ;
+      RECT 31.615 1.265 31.9 1.53 ;
+      RECT 37.015 1.265 37.3 1.53 ;
       RECT 4.4 1.32 4.65 1.78 ;
       RECT 4.65 1.32 4.95 1.62 ;
       RECT 5.85 1.32 6.15 1.62 ;
@@ -781,39 +870,45 @@ MACRO dpe8_1
       RECT 22.05 1.32 22.35 1.62 ;
       RECT 27.45 1.32 27.75 1.62 ;
       RECT 32.85 1.32 33.15 1.62 ;
-      RECT 3.5 1.36 3.7 2.37 ;
+      RECT 3.5 1.36 3.7 2.305 ;
       RECT 7.65 1.36 7.95 1.41 ;
       RECT 13.05 1.36 13.35 1.41 ;
       RECT 18.45 1.36 18.75 1.41 ;
       RECT 23.85 1.36 24.15 1.41 ;
       RECT 29.25 1.36 29.55 1.41 ;
       RECT 34.65 1.36 34.95 1.41 ;
-      RECT 9.4 1.37 9.5 1.57 ;
+      RECT 9.2 1.37 9.5 1.57 ;
       RECT 9.5 1.37 9.7 1.58 ;
-      RECT 14.8 1.37 14.9 1.57 ;
+      RECT 14.6 1.37 14.9 1.57 ;
       RECT 14.9 1.37 15.1 1.58 ;
-      RECT 20.2 1.37 20.3 1.57 ;
+      RECT 20 1.37 20.3 1.57 ;
       RECT 20.3 1.37 20.5 1.58 ;
-      RECT 25.6 1.37 25.7 1.57 ;
+      RECT 25.4 1.37 25.7 1.57 ;
       RECT 25.7 1.37 25.9 1.58 ;
-      RECT 31 1.37 31.1 1.57 ;
+      RECT 30.8 1.37 31.1 1.57 ;
       RECT 31.1 1.37 31.3 1.58 ;
-      RECT 36.4 1.37 36.5 1.57 ;
+      RECT 36.2 1.37 36.5 1.57 ;
       RECT 36.5 1.37 36.7 1.58 ;
       RECT 0.5 1.41 0.7 2.37 ;
-      RECT 10.05 1.53 10.35 1.83 ;
-      RECT 15.45 1.53 15.75 1.83 ;
-      RECT 20.85 1.53 21.15 1.83 ;
-      RECT 26.25 1.53 26.55 1.83 ;
-      RECT 31.65 1.53 31.95 1.83 ;
-      RECT 37.05 1.53 37.35 1.83 ;
+      RECT 10.015 1.53 10.35 1.58 ;
+      RECT 15.415 1.53 15.75 1.58 ;
+      RECT 20.815 1.53 21.15 1.58 ;
+      RECT 26.215 1.53 26.55 1.58 ;
+      RECT 31.615 1.53 31.95 1.58 ;
+      RECT 37.015 1.53 37.35 1.58 ;
       RECT 4.1 1.58 4.4 1.78 ;
       RECT 9.5 1.58 10.05 1.78 ;
+      RECT 10.05 1.58 10.35 1.83 ;
       RECT 14.9 1.58 15.45 1.78 ;
+      RECT 15.45 1.58 15.75 1.83 ;
       RECT 20.3 1.58 20.85 1.78 ;
+      RECT 20.85 1.58 21.15 1.83 ;
       RECT 25.7 1.58 26.25 1.78 ;
+      RECT 26.25 1.58 26.55 1.83 ;
       RECT 31.1 1.58 31.65 1.78 ;
+      RECT 31.65 1.58 31.95 1.83 ;
       RECT 36.5 1.58 37.05 1.78 ;
+      RECT 37.05 1.58 37.35 1.83 ;
       RECT 4.1 1.78 4.3 3.25 ;
       RECT 38.9 1.79 40.1 1.95 ;
       RECT 10.1 1.83 10.3 3.04 ;
@@ -823,16 +918,17 @@ MACRO dpe8_1
       RECT 31.7 1.83 31.9 3.04 ;
       RECT 37.1 1.83 37.3 3.04 ;
       RECT 38.55 1.95 40.1 1.99 ;
-      RECT 38.55 1.99 39.1 2.25 ;
-      RECT 39.5 1.99 39.75 2.4 ;
-      RECT 39.75 1.99 40 2.2 ;
-      RECT 38.6 2.25 39.1 2.37 ;
+      RECT 38.55 1.99 39.185 2.25 ;
+      RECT 39.5 1.99 40 2.2 ;
+      RECT 39.5 2.2 39.75 2.305 ;
+      RECT 38.6 2.25 39.185 2.305 ;
+      RECT 3.5 2.305 3.855 2.37 ;
+      RECT 38.6 2.305 39.855 2.45 ;
       RECT 0.45 2.37 0.75 2.67 ;
-      RECT 3.45 2.37 3.75 2.67 ;
-      RECT 38.6 2.37 39.15 2.84 ;
-      RECT 39.45 2.4 39.75 2.63 ;
-      RECT 39.75 2.45 40 2.63 ;
-      RECT 39.45 2.63 40.3 2.84 ;
+      RECT 3.45 2.37 3.855 2.445 ;
+      RECT 3.45 2.445 4.1 3.25 ;
+      RECT 38.6 2.45 40 2.63 ;
+      RECT 38.6 2.63 40.3 3.04 ;
       RECT 0.5 2.67 0.8 2.85 ;
       RECT 5.85 2.79 6.15 3.05 ;
       RECT 11.25 2.79 11.55 3.05 ;
@@ -852,9 +948,8 @@ MACRO dpe8_1
       RECT 31.3 2.84 31.7 3.04 ;
       RECT 36.5 2.84 36.7 3.25 ;
       RECT 36.7 2.84 37.1 3.04 ;
-      RECT 38.6 2.84 40.3 3.04 ;
       RECT 0.5 2.85 1.3 3.05 ;
-      RECT 0.5 3.05 4.1 3.25 ;
+      RECT 0.5 3.05 3.45 3.25 ;
       RECT 5.85 3.05 9.5 3.09 ;
       RECT 11.25 3.05 14.9 3.09 ;
       RECT 16.65 3.05 20.3 3.09 ;
