@@ -243,7 +243,7 @@ Pin access spent about 40 s on two threads on each placement of the ``dpe8_1`` o
 Clock on Metal1
 ~~~~~~~~~~~~~~~
 
-In the pe64 block OpenROAD's detailed router left Metal2 spacing violations where a Via2 stacked on its Via1 at a P pin came 0.18 um from the clock's Metal2 landing, and Metal3 violations against the spine (Block document, Runs). The clock is therefore joined on Metal1. Each slice ends CLK on a Metal1 pad at y = 2.31 um in every edge column that meets a neighbour, and ``fendo.join`` joins two slices with a Metal1 box of 0.90 by 0.30 um on that row, as it does the chain. The cell has no Metal2 landing, Via2 or Metal3, and CLK's pin is its Metal1. The middle slice has eight columns, and the first and last slices keep their placements:
+In the pe64 block OpenROAD's detailed router left Metal2 spacing violations where a Via2 stacked on its Via1 at a P pin came 0.18 um from the clock's Metal2 landing, and Metal3 violations against the spine (Block document, Runs). The clock is therefore joined on Metal1. Each slice ends CLK on a Metal1 pad at y = 2.31 um in every edge column that meets a neighbour, and ``fendo.join`` joins two slices with a Metal1 box of 0.90 by 0.30 um on that row, as it does the chain. The cell has no Metal2 landing, Via2 or Metal3, and CLK's pin is its Metal1 and its own Metal2, like every other pin. The middle slice has eight columns, and the first and last slices keep their placements:
 
 .. list-table:: Middle slice, columns 0 to 7
    :header-rows: 1
@@ -438,7 +438,7 @@ No seven-column order routes, so the middle slice gained its eighth column. The 
 
 The three committed routings passed lclayout's LVS when recorded. The joined last slice first failed M1.b where two DYN pads met corner to corner 0.12 um apart, which the closing in ``fendo.join`` does not bridge, so ``fendo.join`` now joins such corners with a box that reaches M1.a past them. ``signoff run signoff/fendo.toml --only drc,lvs,lef,abutment`` of 2026-12-21 then passed, and ``--only pex,logic,faults,rebuilt`` passed as well, the logic check on all vectors of ``dpe8_1`` at tt and ss in 197 s and both layout faults of ``dpe8_1`` failing lvs as they must. The last slice now comes from a run that repeats, like the other two.
 
-A check of the finished cell placed the stacked pad (0.29 um each way) at every 5 nm spot of each input pin where a Via1 fits within 0.085 um across and 0.045 um up or down of the pin node. Every such pad keeps at least 0.295 um from other Metal2 on P1 to P7 and LA, and 0.30 um on P0. Over the whole pin as ``fendo.finish`` stretches it (0.46 by 0.67 um to 0.74 um), a pad at the pin's far end comes 0.10 um from other Metal2 on P1 to P6 and 0.19 um on P7, and P0's pin is 2.10 um of its own Metal1 wiring, so the window does not clear every access point of the stretched pins. The route trial and the block were not run on this drawing.
+A check of the finished cell placed the stacked pad (0.29 um each way) at every 5 nm spot of each input pin where a Via1 fits within 0.085 um across and 0.045 um up or down of the pin node. Every such pad keeps at least 0.295 um from other Metal2 on P1 to P7 and LA, and 0.30 um on P0. Over the whole pin as ``fendo.finish`` stretches it (0.46 by 0.67 um to 0.74 um), a pad at the pin's far end comes 0.10 um from other Metal2 on P1 to P6 and 0.19 um on P7, and P0's pin is 2.10 um of its own Metal1 wiring, so the window does not clear every access point of the stretched pins. ``fendo.probe`` at x phase 0 in all eight rows (``--rows 2,5``, ``--rows 0,1`` and ``--rows 3,4,6,7 --phases 0 --passes 1``, 16 of the 112 cases, 2026-12-21, each run on two threads) found an access point for all 288 pin placements in one pass, in 216 s, 226 s and 378 s, about 50 s a case against about 90 s for the slices with the spine. The other 96 cases were not probed.
 
 Pins
 ----
