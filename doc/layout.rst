@@ -440,6 +440,8 @@ The three committed routings passed lclayout's LVS when recorded. The joined las
 
 A check of the finished cell placed the stacked pad (0.29 um each way) at every 5 nm spot of each input pin where a Via1 fits within 0.085 um across and 0.045 um up or down of the pin node. Every such pad keeps at least 0.295 um from other Metal2 on P1 to P7 and LA, and 0.30 um on P0. Over the whole pin as ``fendo.finish`` stretches it (0.46 by 0.67 um to 0.74 um), a pad at the pin's far end comes 0.10 um from other Metal2 on P1 to P6 and 0.19 um on P7, and P0's pin is 2.10 um of its own Metal1 wiring, so the window does not clear every access point of the stretched pins. ``fendo.probe`` at x phase 0 in all eight rows (``--rows 2,5``, ``--rows 0,1`` and ``--rows 3,4,6,7 --phases 0 --passes 1``, 16 of the 112 cases, 2026-12-21, each run on two threads) found an access point for all 288 pin placements in one pass, in 216 s, 226 s and 378 s, about 50 s a case against about 90 s for the slices with the spine. The other 96 cases were not probed.
 
+``make block-fendo`` on this drawing (55% utilisation, two threads, 2026-12-21) spent 345 s in pin access, against 907 s with the slices recorded again on 2026-12-21, and 2160 s in detailed routing. The violations fell from 428 after the first iteration to 18 after the 12th and ended at 16 after the 20th: 11 Metal spacing and 5 shorts, 12 on Metal2 and 4 on Metal1, none on Metal3, on nets EP, LA, D and ph2_branch (``build/block/fendo/drc.rpt``). Where they lie against the cells was not worked out, and the route trial was not run.
+
 Pins
 ----
 
