@@ -132,7 +132,7 @@ endif
 # the stamp beside signoff's report gives the datasheets the date and commit of the run
 SIGNOFF_RUN = signoff run signoff/fendo.toml && $(PYTHON) -m fendo.runstamp $(BUILD)/signoff/fendo/report.json
 
-signoff: cells
+signoff: cells block
 	$(SIGNOFF_RUN)
 
 # pin access of every cell in eight rows, at every Metal2 track phase and in both flips
@@ -225,6 +225,7 @@ PROBE_CASES_dpe8_1 = --rows 2,5 --phases 0
 test: venv
 	@$(TIMED) cells $(MAKE) cells benches vectors extract
 	@$(TIMED) lib $(MAKE) lib
+	@$(TIMED) block $(MAKE) block
 	@$(TIMED) signoff bash -c '$(SIGNOFF_RUN)'
 	@$(TIMED) area $(MAKE) area
 	@$(TIMED) probe bash -c '$(foreach cell,$(CELLS),$(PYTHON) -m fendo.pending probe:$(cell) -- \

@@ -26,7 +26,7 @@ Testbench
 Flow
 ----
 
-``block/flow.tcl`` is one OpenROAD script for both blocks. It floorplans a square core at 55% utilisation with the platform's ``make_tracks.tcl``, ``tapcell.tcl`` and ``pdn.tcl``, places with a fixed seed, inserts fillers before routing, runs pin access, global routing and the detailed router for a fixed number of iterations (20 in ``make block``), and writes the database, DEF and routed netlist. It exits with an error when detailed routing ends with a violation. Clock tree synthesis is not run, because the Fendo netlist carries its own PH1D buffer and PH2 tree and ``dpe8_1`` has no Liberty yet. ``block/merge_gds.py`` writes the GDS from the DEF, the kit's cell GDS and Fendo's built cells. The platform's ``pdn.tcl`` joins the supply pins of the cells placed at that point, so the flow joins those of the fillers and decaps again after inserting them. Without that, signoff's routed check on the kit block of 2026-12-21 found the decaps' supplies open in LVS, and with it the check passed DRC and LVS (1546 devices) in 18 s. ``tests/test_block_flow.py`` runs the flow and the merge on a chain of 300 inverters (11 s), synthesises the kit block and passes it through the testbench.
+``block/flow.tcl`` is one OpenROAD script for both blocks. It floorplans a square core at 55% utilisation with the platform's ``make_tracks.tcl``, ``tapcell.tcl`` and ``pdn.tcl``, places with a fixed seed, inserts fillers before routing, runs pin access, global routing and the detailed router for a fixed number of iterations, and writes the database, DEF and routed netlist. It exits with an error when detailed routing ends with a violation. Clock tree synthesis is not run, because the Fendo netlist carries its own PH1D buffer and PH2 tree and ``dpe8_1`` has no Liberty yet. ``make block`` routes the kit block first, with at most 20 iterations, and gives the Fendo block the kit block's last iteration plus five, so the Fendo block fails when it needs more than five iterations beyond the kit block (``python -m fendo.route_trial --limit`` and ``--compare`` read both logs). ``block/merge_gds.py`` writes the GDS from the DEF, the kit's cell GDS and Fendo's built cells, for the Fendo block even when violations are left, so that the routed check can show them. The platform's ``pdn.tcl`` joins the supply pins of the cells placed at that point, so the flow joins those of the fillers and decaps again after inserting them. Without that, signoff's routed check on the kit block of 2026-12-21 found the decaps' supplies open in LVS, and with it the check passed DRC and LVS (1546 devices) in 18 s. ``tests/test_block_flow.py`` runs the flow and the merge on a chain of 300 inverters (11 s), synthesises the kit block and passes it through the testbench.
 
 Runs
 ----
@@ -57,7 +57,9 @@ Runs
 
 On 2026-12-21, with the first and middle slices of ``dpe8_1`` recorded again by the repeatable router (Layout document, dpe8_1 in slices), ``make block-fendo`` at 55% utilisation on two threads took 907 s of pin access and ended 20 iterations of detailed routing with 328 violations (214 Metal2 spacing, 113 shorts and one cut spacing) after 4790 s in all, against about 8 from the 8th iteration on with the earlier slices. The new slices pass every check of the cell and the probe, but route far worse in the block. With the filled obstructions and the cuts in the abstract (Layout document, Pins), a run of ten iterations on the same slices took 328.5 s of pin access and 986 s of detailed routing and ended with 324 violations, almost all Metal2 spacing and shorts.
 
-In every Fendo run at 55% utilisation the violations lie at the look-ahead ``dpe8_1`` alone, whose inputs come from the latches inside the core. The Metal2 spacing violations sit just under its P pins (cell y 1.41 um to 1.59 um), where the Metal2 pad of a Via2 stacked on the pin comes 0.18 um from the obstruction of the cell's Metal2 clock landing, against 0.21 um. The Metal3 ones lie against the cell's clock spine. The violations follow the P pins when the placement changes, so the fix belongs to the cell: more room between the P pins and the landings, and the cell's Via1 and Via2 cuts in the abstract, because KLayout's minimal deck also found one V2.a where the router's Via2 on a CLK landing overlaps the cell's own. Until the Fendo block routes clean, ``signoff/fendo.toml`` has no ``[routed]`` entry and the routed check stays open. Both routed netlists pass the testbench.
+In every Fendo run at 55% utilisation up to then the violations lay at the look-ahead ``dpe8_1`` alone, whose inputs come from the latches inside the core. The Metal2 spacing violations sat just under its P pins (cell y 1.41 um to 1.59 um), where the Metal2 pad of a Via2 stacked on the pin came 0.18 um from the obstruction of the cell's Metal2 clock landing, against 0.21 um, and the Metal3 ones against the cell's clock spine. KLayout's minimal deck also found one V2.a where the router's Via2 on a CLK landing overlapped the cell's own.
+
+The fix was in the cell and its abstract (Layout document, Clock on Metal1, Room at the outputs and Pins). With the clock joined on Metal1 (85 sites) and the abstract of the day, ``make block-fendo`` of 2026-12-21 took 345 s of pin access and 2160 s of detailed routing and ended 20 iterations with 16 violations. With the filled abstract and the cuts, and the limit of the kit block's iterations plus five, it took 345.6 s and 566.4 s and ended the 8th iteration with 28. With room at the EP outputs (93 sites), ``make block`` of 2026-12-21 on two threads routed the kit block in 89 s (156, 52, 40 and 0 violations) and the Fendo block in 222 s, of which 92 s pin access and 130 s detailed routing (105, 66, 45, 3, 2, 2 and 0 violations, zero at iteration 6 against the limit of 8). ``signoff run --only routed`` then passed the Fendo block: both row cells as now drawn, no violation in the kit's DRC deck and 1435 devices matched in LVS. ``make test`` places and routes both blocks and runs the routed check on every landing. The routed netlists of these runs were not put through the testbench.
 
 Report
 ------

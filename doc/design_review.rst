@@ -143,3 +143,23 @@ The architecture was changed after a block of kit cells with 14 ``dor8_1`` faile
      - The risk row is restated at 0.60 um.
      - ``make misses`` comes with those cells.
 
+
+Encoder specification and budgets
+---------------------------------
+
+The plan was changed again after the library's delay rows of ``dor8_1`` were found to lie below what the topology reaches at ss. One independent review of the changed plan worked cases through it. Its finding on the probe's budget is below. The others are taken up with the sizing loop, the characteriser and the cell descriptions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 29
+     - The probe line of 5 minutes cannot hold ``dpe8_1`` in all 112 cases: about 40 s a placement on two threads, about 24 s with the gaps filled and at best about 13 s, against 178 s for all of ``dor8_1``.
+     - serious
+     - The ``dpe`` cells are probed in all 112 cases by ``make probe``. CI probes the rows where an earlier abstract failed, on the pending row, until a measured run fits.
+     - RUN29

@@ -243,9 +243,9 @@ Pin access spent about 40 s on two threads on each placement of the ``dpe8_1`` o
 Clock on Metal1
 ~~~~~~~~~~~~~~~
 
-In the pe64 block OpenROAD's detailed router left Metal2 spacing violations where a Via2 stacked on its Via1 at a P pin came 0.18 um from the clock's Metal2 landing, and Metal3 violations against the spine (Block document, Runs). The clock is therefore joined on Metal1. Each slice ends CLK on a Metal1 pad at y = 2.31 um in every edge column that meets a neighbour, and ``fendo.join`` joins two slices with a Metal1 box of 0.90 by 0.30 um on that row, as it does the chain. The cell has no Metal2 landing, Via2 or Metal3, and CLK's pin is its Metal1 and its own Metal2, like every other pin. The middle slice has eight columns, and the first and last slices keep their placements:
+In the pe64 block OpenROAD's detailed router left Metal2 spacing violations where a Via2 stacked on its Via1 at a P pin came 0.18 um from the clock's Metal2 landing, and Metal3 violations against the spine (Block document, Runs). The clock is therefore joined on Metal1. Each slice ends CLK on a Metal1 pad at y = 2.31 um in every edge column that meets a neighbour, and ``fendo.join`` joins two slices with a Metal1 box of 0.90 by 0.30 um on that row, as it does the chain. The cell has no Metal2 landing, Via2 or Metal3, and CLK's pin is its Metal1 and its own Metal2, like every other pin. The middle slice had eight columns in this drawing, and the first and last slices keep their placements:
 
-.. list-table:: Middle slice, columns 0 to 7
+.. list-table:: Middle slice of the Metal1 clock drawing, columns 0 to 7
    :header-rows: 1
 
    * - Row
@@ -255,7 +255,7 @@ In the pe64 block OpenROAD's detailed router left Metal2 spacing violations wher
    * - nMOS
      - SEL0, empty, empty, empty, INVN0, ZN0, empty, SKIP0
 
-The joined cell is 85 sites (40.80 um, 154.2 um2) against 78 sites with the spine.
+The joined cell was 85 sites (40.80 um, 154.2 um2) against 78 sites with the spine. The committed middle slice has nine columns (Room at the outputs, below).
 
 Each input pin keeps a clear window for the router's Via1 with a Via2 stacked on it. In the kit's ``sg13g2_tech.lef`` the Metal2 pads of Via1 and Via2 are 0.29 by 0.20 um and 0.29 by 0.21 um, and a stack of the two turned differently reaches 0.145 um from the cut centre each way. The Via1 cut (0.19 um) needs 0.01 um of Metal1 on two sides and 0.05 um on the other two, so its centre can lie 0.045 um off the centre of lclayout's 0.30 um pad, and 0.125 um off across when ``fendo.finish`` widens the pad to 0.46 um. Another net's Metal2 reaches 0.15 um from its node. With Mn.b (0.21 um) another net's Metal2 or Via1 node must therefore be more than 0.045 + 0.145 + 0.21 + 0.15 = 0.55 um from the pin node up or down, and more than 0.55 um across on lclayout's pad or 0.63 um across on the widened pad. The window of 0.30 by 0.42 um of the earlier runs fell short on the rows between 0.42 um and 0.55 um from the pin node, which ``--grid-y 10`` lets Metal2 use, and across a widened pad. The search below used ``--window 590,550``, and the committed routings ``--window 630,550``, which keeps the Metal2 columns 0.60 um across clear. The stacked pads are about 0.08 um2 against Mn.d (0.144 um2), so the router must still extend one along a free track, and the window does not hold room for that.
 
@@ -440,7 +440,126 @@ The three committed routings passed lclayout's LVS when recorded. The joined las
 
 A check of the finished cell placed the stacked pad (0.29 um each way) at every 5 nm spot of each input pin where a Via1 fits within 0.085 um across and 0.045 um up or down of the pin node. Every such pad keeps at least 0.295 um from other Metal2 on P1 to P7 and LA, and 0.30 um on P0. Over the whole pin as ``fendo.finish`` stretches it (0.46 by 0.67 um to 0.74 um), a pad at the pin's far end comes 0.10 um from other Metal2 on P1 to P6 and 0.19 um on P7, and P0's pin is 2.10 um of its own Metal1 wiring, so the window does not clear every access point of the stretched pins. ``fendo.probe`` at x phase 0 in all eight rows (``--rows 2,5``, ``--rows 0,1`` and ``--rows 3,4,6,7 --phases 0 --passes 1``, 16 of the 112 cases, 2026-12-21, each run on two threads) found an access point for all 288 pin placements in one pass, in 216 s, 226 s and 378 s, about 50 s a case against about 90 s for the slices with the spine. The other 96 cases were not probed.
 
-``make block-fendo`` on this drawing (55% utilisation, two threads, 2026-12-21) spent 345 s in pin access, against 907 s with the slices recorded again on 2026-12-21, and 2160 s in detailed routing. The violations fell from 428 after the first iteration to 18 after the 12th and ended at 16 after the 20th: 11 Metal spacing and 5 shorts, 12 on Metal2 and 4 on Metal1, none on Metal3, on nets EP, LA, D and ph2_branch (``build/block/fendo/drc.rpt``). Where they lie against the cells was not worked out, and the route trial was not run.
+``make block-fendo`` on this drawing (55% utilisation, two threads, 2026-12-21) spent 345 s in pin access, against 907 s with the slices recorded again on 2026-12-21, and 2160 s in detailed routing. The violations fell from 428 after the first iteration to 18 after the 12th and ended at 16 after the 20th: 11 Metal spacing and 5 shorts, 12 on Metal2 and 4 on Metal1, none on Metal3, on nets EP, LA, D and ph2_branch (``build/block/fendo/drc.rpt``). Where they lie against the cells was not worked out.
+
+With the abstract of the Pins section below (filled gaps and the cuts), the route trial of this drawing (``python -m fendo.route_trial --cell dpe8_1``, two threads, 2026-12-21) spent 205 s in pin access and 291 s in detailed routing. Its violations went 157, 53, 54, 7, 3, 3 and then 1 from the 6th iteration to the 16th, and it ended with 2 Metal2 spacing violations at the 20th, against zero at the 2nd for the kit-only control, so the trial still fails. The pe64 block on this drawing is in the Block document, Runs.
+
+Room at the outputs
+~~~~~~~~~~~~~~~~~~~
+
+OpenROAD takes a pin as reached once it has three valid access points with a via up, no two within twice the Metal1 width of each other. Until then it generates the next, costlier kind of point (on both track grids, on one, at the shape's centre and so on) over every shape of the pin and checks each, so a pin with few valid points costs every round. On the drawing with the clock on Metal1, pin access in row 2 at x phase 0 (two placements, one thread, 2026-12-21) took 169 s, and abstracts that were not true of the layout, run only to find the cause, placed the time at the outputs:
+
+.. list-table:: Pin access of the Metal1 clock drawing in row 2 at x phase 0, one thread (2026-12-21)
+   :header-rows: 1
+
+   * - Abstract
+     - Access points generated
+     - Time
+   * - as drawn
+     - 4920
+     - 169 s
+   * - other nets' Metal2 removed within 0.4 um of EP0 to EP7
+     - 465
+     - 29.8 s
+   * - the same around P0 to P7 and LA
+     - 3679
+     - 180 s
+   * - the same within 0.53 um across and 0.77 um up or down of each EP label
+     - 1529
+     - 67.7 s
+   * - the same within 0.53 um across and 0.45 um up or down of each EP label
+     - 3058
+     - 96.5 s
+
+Each EP output is a Metal1 strip from the output inverter's drains to the keeper's gates, which the slice's own Metal2 crosses. The outputs were therefore given room in the exact model as the inputs have: a window around the pin node (``--window-nets P,EP --pin-window EP=DX,DY``), or with the new ``--clear EP=DX,DY`` no Metal2 or Via1 of another net within DX across and DY up or down of any Metal1 node of EP. Every run had the options of the committed routing of its slice, one worker, seed 0 and a work limit of 900.
+
+.. list-table:: Outputs with room, runs of 2026-12-21
+   :header-rows: 1
+
+   * - Slice
+     - Rule
+     - Work
+     - Wall time
+     - Result
+   * - first
+     - window 630 by 870
+     - 30.0
+     - 132 s
+     - feasible
+   * - last
+     - window 630 by 870
+     - 12.5
+     - 27 s
+     - feasible
+   * - middle, eight columns
+     - window 630 by 550
+     - 492.7
+     - 2116 s
+     - infeasible
+   * - middle, eight columns
+     - window 630 by 870
+     - 417.6
+     - 1785 s
+     - infeasible
+   * - middle, eight columns
+     - clear 450 by 450
+     - 63.7
+     - 380 s
+     - infeasible
+   * - middle, eight columns
+     - clear 350 by 350
+     - 86.2
+     - 488 s
+     - infeasible
+   * - middle, eight columns
+     - window 630 by 700
+     - 387.4
+     - 1786 s
+     - infeasible
+   * - middle, nine columns, pMOS from column 1
+     - window 630 by 870
+     - 283.5
+     - 1465 s
+     - feasible
+   * - middle, nine columns, pMOS from column 1
+     - clear 450 by 450
+     - 139.6
+     - 735 s
+     - infeasible
+   * - middle, nine columns, pMOS from column 2
+     - clear 450 by 450
+     - 289.6
+     - 1432 s
+     - feasible, committed
+   * - middle, nine columns (both orders)
+     - window 630 by 870
+     -
+     -
+     - stopped after about 30 minutes, unfinished
+   * - first
+     - clear 450 by 450
+     - 25.5
+     - 114 s
+     - feasible, committed
+   * - last
+     - clear 450 by 450
+     - 12.3
+     - 26 s
+     - feasible, committed
+
+No eight-column middle slice keeps room at EP. The committed one has nine columns, with the output inverter and two empty columns beside it, so other nets' Metal2 can pass round EP:
+
+.. list-table:: Middle slice, columns 0 to 8
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - pMOS
+     - empty, empty, INVP0, PRE0, KEEP0A, KEEP0B, ZP0, empty, empty
+   * - nMOS
+     - SEL0, empty, empty, empty, INVN0, ZN0, empty, empty, SKIP0
+
+Every slice keeps the clock's end at y = 2.31 um, the input windows of 0.63 by 0.55 um and ``--clear EP=450,450``, which holds other nets' Metal2 and Via1 nodes more than 0.45 um from every Metal1 node of EP. The three routings passed lclayout's LVS when recorded. The joined cell is 93 sites (44.64 um, 168.7 um2), 17 sites more than the Yosys mapping of its function on the kit's cells. ``signoff run signoff/fendo.toml --only drc,lvs,lef,abutment`` of 2026-12-21 passed it. Pin access in row 2 at x phase 0 took 27.1 s on one thread (519 access points generated against 4920 before), the route trial passed with zero violations at iteration 5 against iteration 1 for the control (84, 17, 14, 7, 7 and 0 violations, 124 s on two threads of which about 60 s pin access), and PROBEALL
 
 Pins
 ----
@@ -605,7 +724,9 @@ Each block takes 50 s to 80 s. The diagnostic shows that the router copes with t
      - 465 s, 409 s
      - 696 s, 622 s
 
-The whole trial took 772 s and 658 s. Pin access of the Fendo block takes 165 s and 183 s longer than the control's, about 60 s for each ``dpe8_1`` instance, against about 90 s a placement in the probe on the same slices.
+These runs were of the drawing with the Metal3 spine. The whole trial took 772 s and 658 s. Pin access of the Fendo block takes 165 s and 183 s longer than the control's, about 60 s for each ``dpe8_1`` instance, against about 90 s a placement in the probe on the same slices.
+
+The Fendo block now stops at the control's zero iteration plus five, because later iterations cannot change the verdict. The committed drawing, with the clock on Metal1 and room at the EP outputs, passed the trial on 2026-12-21 (``python -m fendo.route_trial --cell dpe8_1``, two threads): the control reached zero at iteration 1 (38 and 0 violations, 41 s) and the Fendo block at iteration 5 (84, 17, 14, 7, 7 and 0 violations, 124 s, of which 54 s pin access). The control's counts differ from those above because the floorplan follows the wider cell.
 
 Metal2 study
 ~~~~~~~~~~~~

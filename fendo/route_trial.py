@@ -500,7 +500,11 @@ def main(argv=None):
 
         out.mkdir(parents=True, exist_ok=True)
         control = run_block(kit_text, [], plan, out / "kit", args.iterations, args.threads)
-        fendo = run_block(fendo_text, [lef], plan, out / "fendo", args.iterations, args.threads)
+        # iterations past the control's zero plus the slack cannot change the verdict
+        limit = args.iterations
+        if control["zero_iteration"] is not None and not control["problems"]:
+            limit = min(limit, control["zero_iteration"] + SLACK)
+        fendo = run_block(fendo_text, [lef], plan, out / "fendo", limit, args.threads)
         control["cell_area_um2"] = round(area(kit_text, sizes), 3)
         fendo["cell_area_um2"] = round(area(fendo_text, sizes), 3)
     except (TrialError, OSError) as error:

@@ -81,7 +81,7 @@ endmodule
 # LEF widths of the Fendo-like block, all one row high
 DOR8_WIDTH = 7.2
 DLHQ_WIDTH = 8.16
-DPE8_WIDTH = 40.80
+DPE8_WIDTH = 44.64
 DLHQ_TRANSISTORS = 18
 
 

@@ -106,7 +106,7 @@ def test_committed_sizing_reads():
 def test_slice_columns_come_from_the_committed_placements():
     columns = {part: dpe.columns(dpe.ROOT / "cells" / "dpe8_1" / "slices" / f"{part}.placement.json")
                for part in dpe.SLICES}
-    assert columns == {"first": 8, "middle": 8, "last": 4}
+    assert columns == {"first": 8, "middle": 9, "last": 4}
 
 
 def test_garbled_placement_fails(tmp_path):

@@ -178,3 +178,13 @@ def test_strap_rows_all_inside_the_window_fail(tmp_path):
                    SCRIPTS["slice"][1](300) + ["--strap", "N1=1050/1260"])
     assert result.returncode != 0
     assert "status INFEASIBLE" in result.stdout
+
+
+@pytest.mark.parametrize("reach, routes", [(300, False), (299, True)])
+def test_clear_keeps_metal2_off_every_metal1_node(tmp_path, reach, routes):
+    # the only routing of N1 passes 300 nm across from A0's Metal1
+    out = tmp_path / "routing.pkl"
+    result = route("slice", write(tmp_path, problem("route_window_tight.json")), out,
+                   ["--inputs", "A0", "--window", "0,0", "--clear", f"A0={reach},420"])
+    assert (result.returncode == 0) == routes, result.stdout + result.stderr
+    assert out.exists() == routes

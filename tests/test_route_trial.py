@@ -465,3 +465,21 @@ def test_garbled_block_log_fails(tmp_path):
     assert route_trial.main(["--limit", kit]) == 2
     cut = BLOCK_KIT_LOG[:BLOCK_KIT_LOG.index("block: step write")]
     assert route_trial.main(["--compare", *write_logs(tmp_path, BLOCK_KIT_LOG, cut)]) == 1
+
+
+@pytest.mark.parametrize("control_zero, limit", [(2, 7), (None, 20)])
+def test_fendo_block_stops_at_the_control_plus_five(tmp_path, monkeypatch, control_zero, limit):
+    limits = []
+
+    def fake_run(text, lefs, plan, folder, iterations, threads):
+        limits.append(iterations)
+        counts = [30, 3, 0] if control_zero == 2 and not lefs else [40, 9, 2]
+        block = route_trial.parse_log(routing_log(counts))
+        block["seconds"] = 1.0
+        return block
+
+    monkeypatch.setattr(route_trial, "run_block", fake_run)
+    monkeypatch.setattr(route_trial, "platform", lambda: Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+                        / "platforms" / "ihp-sg13g2")
+    route_trial.main(["--lef", str(ROOT / "cells" / "dor8_1" / "dor8_1.lef"), "--out", str(tmp_path)])
+    assert limits == [20, limit]

@@ -22,10 +22,12 @@ ROWS = {
         "pmos": [("NP", "INVP0", "VDD", "ZP0", "EP"), None,
                  ("VDD", "KEEP0B", "K0A", "KEEP0A", "DYN", "PRE0", "VDD")],
     },
-    # the pMOS row starts one column in, so the clock has the left edge column to itself above CL
+    # the pMOS row starts two columns in, so the clock has the left edge column to itself above CL, and
+    # two empty columns beside the output give other nets' Metal2 a way round EP
     "middle": {
-        "nmos": [("CL", "SEL0", "DYN"), None, None, None, ("NP", "INVN0", "VSS", "ZN0", "EP"), None, ("CL", "SKIP0", "CR")],
-        "pmos": [None, ("NP", "INVP0", "VDD", "PRE0", "DYN", "KEEP0A", "K0A", "KEEP0B", "VDD", "ZP0", "EP")],
+        "nmos": [("CL", "SEL0", "DYN"), None, None, None, ("NP", "INVN0", "VSS", "ZN0", "EP"), None, None,
+                 ("CL", "SKIP0", "CR")],
+        "pmos": [None, None, ("NP", "INVP0", "VDD", "PRE0", "DYN", "KEEP0A", "K0A", "KEEP0B", "VDD", "ZP0", "EP")],
     },
     "last": {
         "nmos": [("CL", "SEL0", "DYN"), None, None, ("VSS", "ZN0", "EP")],

@@ -36,6 +36,8 @@ parser.add_argument("--metal2-pins", default="", help="nets that also reach a Me
 parser.add_argument("--spine", default="2310,420", help="row of the Metal3 spine and the clearance of a Metal2 pin from it")
 parser.add_argument("--pin-window", action="append", default=[], help="NET=DX,DY: the window of one pin")
 parser.add_argument("--window-nets", default=None, help="nets whose pin keeps the window clear, default the inputs")
+parser.add_argument("--clear", action="append", default=[],
+                    help="NET=DX,DY: no Metal2 or Via1 of another net within DX across and DY up or down of any Metal1 of the net")
 parser.add_argument("--poly-low", type=int, default=300, help="lowest poly node")
 parser.add_argument("--poly-high", type=int, default=3480, help="highest poly node")
 parser.add_argument("--pdiff-high", type=int, default=3150, help="highest pMOS diffusion contact")
@@ -198,6 +200,17 @@ for net in sorted(windowed & io_nets):
     for e, pin in routing.pins(net):
         for m, others in routing.near(net, pin[1], dx, dy, dy):
             model.Add(e + sum(others) <= 1)
+
+# an output's whole Metal1 kept clear, so the router finds its access points along all of it
+for item in args.clear:
+    net, sizes = item.split("=")
+    dx, dy = (int(value) for value in sizes.split(","))
+    for n, users in nets_at.items():
+        mine = [x for other, x in users if other == net]
+        if n[0] != "metal1" or not mine:
+            continue
+        for m, others in routing.near(net, n[1], dx, dy, dy):
+            model.Add(mine[0] + sum(others) <= 1)
 
 model.Minimize(sum(w * e for e, w in routing.costs))
 solver, solution = routing.solve(args.work, args.seed, args.first)

@@ -2,20 +2,20 @@
 
 Fendo is a library of domino and clocked standard cells for IHP SG13G2. Each cell is rendered from a transistor-level template and a sizing point, laid out by LibreCell's lclayout with Fendo's own SG13G2 technology file, finished with klayout.db (rails, ties, wells, implants, pins and outline at the kit's row edges), abstracted to LEF and judged by `signoff`. The cells sit in the kit's 3.78 um `CoreSite` rows and abut `sg13g2_stdcell` cells.
 
-The cells drawn so far are `dor8_1`, the footed 8-input domino OR (`Z = CLK & (A0 | ... | A7)`), and `dpe8_1`, the 8-bit domino priority encoder (`EPi = CLK & LA & Pi & !P(i-1) & ... & !P0`). `dpe8_1` is drawn by lclayout as three kinds of one-bit slice, which `fendo.join` places side by side, joining the chain on Metal1 and the clock with a Metal3 spine (doc/layout.rst, dpe8_1 in slices).
+The cells drawn so far are `dor8_1`, the footed 8-input domino OR (`Z = CLK & (A0 | ... | A7)`), and `dpe8_1`, the 8-bit domino priority encoder (`EPi = CLK & LA & Pi & !P(i-1) & ... & !P0`). `dpe8_1` is drawn by lclayout as three kinds of one-bit slice, which `fendo.join` places side by side, joining the chain and the clock on Metal1, so the cell has nothing above Metal2 (doc/layout.rst, dpe8_1 in slices).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make loop` | the sizing loop on its default cell, `dor8_1` (`make loop CELL=...` for another): the least-area sizing that meets the cell's specification rows at tt and ss after extraction, written to `cells/CELL/` with its record `loop.csv`; with no passing point it writes the record, names the closest point and exits with an error, which is what it does for `dor8_1` today (doc/loop.rst) |
-| `make test` | sets up `.venv`, rebuilds every cell from source, runs `signoff run signoff/fendo.toml`, the pin-access probe and the small-block route trial, runs the tests and prints `signoff/pending` |
+| `make test` | sets up `.venv`, rebuilds every cell from source, places and routes the pe64 block, runs `signoff run signoff/fendo.toml`, the pin-access probe and the small-block route trial, runs the tests and prints `signoff/pending` |
 
 Each build replays the routing committed in `cells/CELL/routing.json` (for a sliced cell, `cells/CELL/slices/PART.routing.json`), because lclayout's own router can route the same cell differently from another installation. `make route CELL=...` routes a cell again with lclayout's router and records the result there. The routing of `dor8_1` comes from the project's own router in `tools/` (doc/layout.rst, own routing in eleven columns).
 
 `make probe` places every cell in eight rows, at every Metal2 track phase and in both flips, and runs OpenROAD's pin access on it. `make test` probes `dpe8_1` in 4 of its 112 placements only (rows 2 and 5 at x phase 0), because pin access takes about 40 s a placement of this cell on two threads; the gap stands in `signoff/pending` as `probe-cases:dpe8_1`. `make route-trial` routes, for every cell in `[library] cells` of `signoff/fendo.toml`, a small block of kit cells with a few instances of the cell (five `dor8_1`, three `dpe8_1`) beside the same block with kit gates of the same function in their place (`python -m fendo.route_trial --cell CELL` for one cell). A check that fails in `make test` is reported as open only while `signoff/pending` holds its row.
 
-`make block` places and routes the 64-bit priority encoder block twice with OpenROAD, from the Fendo netlist `block/pe64_fendo.v` and from the RTL `block/pe64.v` mapped by Yosys on kit cells alone, and `make block-report` prints both blocks' areas and transistor counts beside the paper's (doc/block.rst). Neither runs in `make test`, which runs the block's Icarus testbench and the flow on a small chain instead.
+`make block` places and routes the 64-bit priority encoder block twice with OpenROAD, from the RTL `block/pe64.v` mapped by Yosys on kit cells alone and from the Fendo netlist `block/pe64_fendo.v`, which must reach zero violations no more than five detailed-route iterations after the kit block. `make test` runs it before `signoff run`, whose routed check takes the Fendo block's database and merged GDS. `make block-report` prints both blocks' areas and transistor counts beside the paper's (doc/block.rst).
 
 Both commands do their own set-up on a fresh machine. `bash .ci/run` is what CI runs; it checks the machine's tools, installs the Python environment and calls `make test`.
 
