@@ -162,4 +162,4 @@ The plan was changed again after the library's delay rows of ``dor8_1`` were fou
      - The probe line of 5 minutes cannot hold ``dpe8_1`` in all 112 cases: about 40 s a placement on two threads, about 24 s with the gaps filled and at best about 13 s, against 178 s for all of ``dor8_1``.
      - serious
      - The ``dpe`` cells are probed in all 112 cases by ``make probe``. CI probes the rows where an earlier abstract failed, on the pending row, until a measured run fits.
-     - RUN29
+     - The probe step of ``make test``, which probes ``dor8_1`` in all 112 cases and ``dpe8_1`` in rows 2 and 5 at x phase 0, and the row ``probe-cases:dpe8_1``. The full probe of the committed ``dpe8_1`` of 2026-12-21 took about 16 s to 20 s a case on one thread, against 169 s for two cases before the EP outputs had room (Layout document, Room at the outputs).

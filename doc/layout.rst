@@ -559,7 +559,7 @@ No eight-column middle slice keeps room at EP. The committed one has nine column
    * - nMOS
      - SEL0, empty, empty, empty, INVN0, ZN0, empty, empty, SKIP0
 
-Every slice keeps the clock's end at y = 2.31 um, the input windows of 0.63 by 0.55 um and ``--clear EP=450,450``, which holds other nets' Metal2 and Via1 nodes more than 0.45 um from every Metal1 node of EP. The three routings passed lclayout's LVS when recorded. The joined cell is 93 sites (44.64 um, 168.7 um2), 17 sites more than the Yosys mapping of its function on the kit's cells. ``signoff run signoff/fendo.toml --only drc,lvs,lef,abutment`` of 2026-12-21 passed it. Pin access in row 2 at x phase 0 took 27.1 s on one thread (519 access points generated against 4920 before), the route trial passed with zero violations at iteration 5 against iteration 1 for the control (84, 17, 14, 7, 7 and 0 violations, 124 s on two threads of which about 60 s pin access), and PROBEALL
+Every slice keeps the clock's end at y = 2.31 um, the input windows of 0.63 by 0.55 um and ``--clear EP=450,450``, which holds other nets' Metal2 and Via1 nodes more than 0.45 um from every Metal1 node of EP. The three routings passed lclayout's LVS when recorded. The joined cell is 93 sites (44.64 um, 168.7 um2), 17 sites more than the Yosys mapping of its function on the kit's cells. ``signoff run signoff/fendo.toml --only drc,lvs,lef,abutment`` of 2026-12-21 passed it. Pin access in row 2 at x phase 0 took 27.1 s on one thread (519 access points generated against 4920 before), the route trial passed with zero violations at iteration 5 against iteration 1 for the control (84, 17, 14, 7, 7 and 0 violations, 124 s on two threads, of which 54 s pin access), and the pe64 block routed clean (Block document, Runs). The full probe of the committed cell (``python -m fendo.probe dpe8_1 --rows 0,1`` and so on, four runs of 28 cases on one thread each, 2026-12-21, beside other jobs on the machine) found an access point for every one of the 2,016 pin placements in one pass, in 437 s to 568 s a run, about 16 s to 20 s a case.
 
 Pins
 ----
@@ -568,7 +568,7 @@ A row cell is only useful where a block router reaches its pins. ``fendo.lef`` w
 
 Other nets' metal is written the way a router reads it. On Metal1 and Metal2 every gap that a wire cannot use with its spacing on both sides (under 0.52 um on Metal1 and 0.62 um on Metal2) is filled, except within the spacing and a via's end enclosure of a signal pin (0.235 um on Metal1, 0.265 um on Metal2), so a via pad on a pin meets the same obstruction as before. The cell's Via1 and Via2 cuts are written on their own layers, so the router keeps the cut spacing to them and never stacks a via over one of the cell's own. The merged obstructions of ``dpe8_1`` went from 534 corners on Metal1 and 462 on Metal2 to 400 and 374, and those of ``dor8_1`` from 70 and 56 to 30 and 54.
 
-The fill did not shorten pin access. On 2026-12-21 the probe of ``dpe8_1`` in row 2 at x phase 0 (two placements, one thread, ``python -m fendo.probe dpe8_1 --rows 2 --phases 0 --threads 1``) took 123 s with the drawn obstructions and 124 s with the filled ones and the cuts, and all 112 cases of ``dor8_1`` took 63.6 s and 60.5 s on two threads. Variants of the ``dpe8_1`` abstract, which were not true of the layout and were run only to find the cause, placed the time:
+The fill did not shorten pin access. On 2026-12-21 the probe of the ``dpe8_1`` with the Metal3 spine in row 2 at x phase 0 (two placements, one thread, ``python -m fendo.probe dpe8_1 --rows 2 --phases 0 --threads 1``) took 123 s with the drawn obstructions and 124 s with the filled ones and the cuts, and all 112 cases of ``dor8_1`` took 63.6 s and 60.5 s on two threads. Variants of the ``dpe8_1`` abstract, which were not true of the layout and were run only to find the cause, placed the time:
 
 .. list-table:: Pin access of ``dpe8_1`` in row 2 at x phase 0, one thread (2026-12-21)
    :header-rows: 1
@@ -598,7 +598,7 @@ The fill did not shorten pin access. On 2026-12-21 the probe of ``dpe8_1`` in ro
      - 3064
      - 122 s
 
-OpenROAD generates access points in rounds of costlier kinds until a pin has enough valid ones, so a pin with few valid points costs every round. The outputs EP0 to EP7 are long Metal1 strips that the slices' own Metal2 crosses, and their access points are what cost the time. A Metal2 strip over them cannot be written away in the abstract. Writing the covered part of each EP strip as an obstruction instead of a pin cut the time to 18 s but left EP0 without an access point in both placements, because a via's pad on the rest of the strip then touched the obstruction. The cure is in the layout: Metal2 of other nets kept clear of the outputs as well as of the inputs.
+OpenROAD generates access points in rounds of costlier kinds until a pin has enough valid ones, so a pin with few valid points costs every round. The outputs EP0 to EP7 are long Metal1 strips that the slices' own Metal2 crosses, and their access points are what cost the time. A Metal2 strip over them cannot be written away in the abstract. Writing the covered part of each EP strip as an obstruction instead of a pin cut the time to 18 s but left EP0 without an access point in both placements, because a via's pad on the rest of the strip then touched the obstruction. The cure is in the layout, where other nets' Metal2 is now kept clear of the outputs as well as of the inputs (Room at the outputs, above).
 
 ``fendo.finish`` stretches each input pad up and down along free Metal1 and then widens it sideways to at most 0.46 um. Every step keeps M1.b (0.18 um) from all other Metal1, the rails included, and M1.e (0.22 um) where the parallel run exceeds 1 um. Outputs keep their pads, because a trial that stretched Z gave ``DRT-0085`` (no valid access pattern) in two placements. The pads grown to the minimum Metal1 area now count the rails as neighbours as well. The current ``dor8_1`` pins are:
 
@@ -861,11 +861,11 @@ A run of ``.ci/run`` in a fresh clone of commit ``1fc117d`` on 2026-12-20, with 
      - 3 min
      - 36 s measured for ``dor8_1`` and ``dpe8_1`` with replayed routings
    * - pin-access probe, first pass of each cell
-     - 29 min
-     - about 200 s measured for ``dor8_1``, and 170 s for four placements of ``dpe8_1`` on the slices of 2026-12-20, 387 s on those of 2026-12-21
+     - 10 min
+     - 60.5 s measured for all of ``dor8_1`` and 27 s for two placements of ``dpe8_1`` on one thread (2026-12-21, Room at the outputs)
    * - route trial, every cell
-     - 13 min
-     - 120 s measured for ``dor8_1`` on 2026-12-20, and 658 s for ``dpe8_1`` on 2026-12-21 (Route trial)
+     - 25 min
+     - 120 s measured for ``dor8_1`` on 2026-12-20, and 166 s for ``dpe8_1`` on 2026-12-21 (Route trial)
    * - characterise ten cells at two corners
      - 73 min
      - 436 s measured for ``dor8_1`` on two workers
@@ -873,13 +873,13 @@ A run of ``.ci/run`` in a fresh clone of commit ``1fc117d`` on 2026-12-20, with 
      - 20 min
      - 459 s measured for ``dor8_1`` and ``dpe8_1`` with four faults
    * - place and route both blocks
-     - 55 min
-     - 360 s of pin access and 2815 s of detailed routing for the Fendo block, which still ended with violations, and 33 s and 73 s for the kit block, on two threads (Block document, runs)
+     - 6 min
+     - 89 s for the kit block and 222 s for the Fendo block on two threads (Block document, Runs), with both routed in ``make test``
    * - pytest
      - 4 min
      - 188 s measured
    * - total
-     - 199 min
+     - 143 min
      -
 
 The budget does not close. Characterisation is now the largest line: ``fendo.characterise`` runs each table point of each of the eight inputs as its own transient with a settling time before every edge, and ten cells at its present rate would take about an hour and a half. The probe's pin-access passes are the second largest line. Running the inputs of one table point as parallel instances in one transient, and sharing the settling time between points, are the next cuts. The probe's line assumes that every cell's pins are as reachable as those of ``dor8_1`` now are.

@@ -13,7 +13,7 @@ The cells drawn so far are `dor8_1`, the footed 8-input domino OR (`Z = CLK & (A
 
 Each build replays the routing committed in `cells/CELL/routing.json` (for a sliced cell, `cells/CELL/slices/PART.routing.json`), because lclayout's own router can route the same cell differently from another installation. `make route CELL=...` routes a cell again with lclayout's router and records the result there. The routing of `dor8_1` comes from the project's own router in `tools/` (doc/layout.rst, own routing in eleven columns).
 
-`make probe` places every cell in eight rows, at every Metal2 track phase and in both flips, and runs OpenROAD's pin access on it. `make test` probes `dpe8_1` in 4 of its 112 placements only (rows 2 and 5 at x phase 0), because pin access takes about 40 s a placement of this cell on two threads; the gap stands in `signoff/pending` as `probe-cases:dpe8_1`. `make route-trial` routes, for every cell in `[library] cells` of `signoff/fendo.toml`, a small block of kit cells with a few instances of the cell (five `dor8_1`, three `dpe8_1`) beside the same block with kit gates of the same function in their place (`python -m fendo.route_trial --cell CELL` for one cell). A check that fails in `make test` is reported as open only while `signoff/pending` holds its row.
+`make probe` places every cell in eight rows, at every Metal2 track phase and in both flips, and runs OpenROAD's pin access on it. `make test` probes `dpe8_1` in 4 of its 112 placements only (rows 2 and 5 at x phase 0), because all 112 take about half an hour on one thread (about 16 s to 20 s a placement); the gap stands in `signoff/pending` as `probe-cases:dpe8_1`. `make route-trial` routes, for every cell in `[library] cells` of `signoff/fendo.toml`, a small block of kit cells with a few instances of the cell (five `dor8_1`, three `dpe8_1`) beside the same block with kit gates of the same function in their place (`python -m fendo.route_trial --cell CELL` for one cell). A check that fails in `make test` is reported as open only while `signoff/pending` holds its row.
 
 `make block` places and routes the 64-bit priority encoder block twice with OpenROAD, from the RTL `block/pe64.v` mapped by Yosys on kit cells alone and from the Fendo netlist `block/pe64_fendo.v`, which must reach zero violations no more than five detailed-route iterations after the kit block. `make test` runs it before `signoff run`, whose routed check takes the Fendo block's database and merged GDS. `make block-report` prints both blocks' areas and transistor counts beside the paper's (doc/block.rst).
 
