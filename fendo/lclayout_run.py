@@ -96,13 +96,12 @@ PIN_WEIGHT = 10**7
 
 def ruled(route, rules):
     """lclayout's router under the slice rules: every I/O net reaches its pin once, a net given
-    in pins has its pin on exactly that Metal1 node, a touch net reaches at least one Metal2
-    node of its row, and an ends net reaches the outermost node of its row on the sides given."""
-    unknown = set(rules) - {"pins", "touch", "ends"}
+    in pins has its pin on exactly that Metal1 node, and an ends net reaches the outermost node of
+    its row on the sides given."""
+    unknown = set(rules) - {"pins", "ends"}
     if unknown:
         raise RuntimeError(f"unknown routing rules {sorted(unknown)}")
     pins = {net: tuple(place) for net, place in rules.get("pins", {}).items()}
-    touch = rules.get("touch", {})
     ends = rules.get("ends", {})
 
     def route_ruled(self, graph, signals, reserved_nodes=None, node_conflict=None, *args, **kwargs):
@@ -121,17 +120,6 @@ def ruled(route, rules):
                     raise RuntimeError(f"no pin of {node[1]} can sit at {place[1]}")
                 graph.remove_edges_from([(node, other) for other in list(graph[node]) if other != place])
 
-        landings = {}
-        for net, y in touch.items():
-            row = [node for node in graph if node[0] == "metal2" and node[1][1] == y]
-            if not row:
-                raise RuntimeError(f"no Metal2 row at y {y} for {net} to reach")
-            terminal = ("virtual", net, "landing")
-            for node in row:
-                graph.add_edge(terminal, node, weight=PIN_WEIGHT)
-            signals[net].append(terminal)
-            landings[net] = terminal
-
         added = []
         for net, end in ends.items():
             row = [node for node in graph if node[0] == end["layer"] and node[1][1] == end["y"]]
@@ -145,7 +133,7 @@ def ruled(route, rules):
                 added.append((net, terminal))
 
         trees = route(self, graph, signals, reserved_nodes, node_conflict, *args, **kwargs)
-        for net, terminal in list(landings.items()) + added:
+        for net, terminal in added:
             trees[net] = nx.Graph(trees[net])
             trees[net].remove_node(terminal)
         return trees

@@ -447,14 +447,20 @@ def compare_blocks(kit_log, fendo_log):
 
 
 def main(argv=None):
-    if argv is None:
-        argv = sys.argv[1:]
-    if argv[:1] in (["--limit"], ["--compare"]):
-        blocks = argparse.ArgumentParser(prog="python -m fendo.route_trial")
-        blocks.add_argument("--limit", metavar="KIT_LOG", help="print the Fendo block's iteration limit")
-        blocks.add_argument("--compare", nargs=2, metavar=("KIT_LOG", "FENDO_LOG"),
-                            help="judge the Fendo pe64 block against the kit block")
-        args = blocks.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python -m fendo.route_trial")
+    parser.add_argument("--cell", default=CELL, help="the library cell under trial")
+    parser.add_argument("--lef", help="its abstract (default cells/CELL/CELL.lef)")
+    parser.add_argument("--cells", type=int, help="instances of the cell in the block (default per cell)")
+    parser.add_argument("--out", help="output folder (default build/route_trial/CELL)")
+    parser.add_argument("--iterations", type=int, default=ITERATIONS, help="detailed-route iteration limit")
+    parser.add_argument("--threads", type=int, choices=[1, 2], default=THREADS)
+    blocks = parser.add_mutually_exclusive_group()
+    blocks.add_argument("--limit", metavar="KIT_LOG", help="print the Fendo pe64 block's last iteration and stop")
+    blocks.add_argument("--compare", nargs=2, metavar=("KIT_LOG", "FENDO_LOG"),
+                        help="judge the Fendo pe64 block against the kit block and stop")
+    args = parser.parse_args(argv)
+
+    if args.limit or args.compare:
         try:
             if args.limit:
                 print(iteration_limit(args.limit))
@@ -464,14 +470,6 @@ def main(argv=None):
             print(f"route_trial: {error}", file=sys.stderr)
             return 2
 
-    parser = argparse.ArgumentParser(prog="python -m fendo.route_trial")
-    parser.add_argument("--cell", default=CELL, help="the library cell under trial")
-    parser.add_argument("--lef", help="its abstract (default cells/CELL/CELL.lef)")
-    parser.add_argument("--cells", type=int, help="instances of the cell in the block (default per cell)")
-    parser.add_argument("--out", help="output folder (default build/route_trial/CELL)")
-    parser.add_argument("--iterations", type=int, default=ITERATIONS, help="detailed-route iteration limit")
-    parser.add_argument("--threads", type=int, choices=[1, 2], default=THREADS)
-    args = parser.parse_args(argv)
     out = Path(args.out or ROOT / "build" / "route_trial" / args.cell)
     report = out / "route_trial.json"
     if report.exists():

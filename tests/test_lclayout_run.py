@@ -112,29 +112,23 @@ def ruled_graph():
     return routing, signals
 
 
-def test_a_fixed_pin_keeps_one_pin_edge_and_a_touch_net_reaches_its_row():
+def test_a_fixed_pin_keeps_one_pin_edge():
     seen = {}
 
     def route(self, routing, signals, reserved, conflict, *rest):
         seen["pin"] = sorted(other[1] for other in routing[("virtual_pin", "A0", 0)])
         seen["weights"] = {routing[("virtual_pin", "A0", 0)][other]["weight"] for other in routing[("virtual_pin", "A0", 0)]}
-        landing = ("virtual", "A0", "landing")
-        seen["landing"] = sorted(other[1][0] for other in routing[landing])
         tree = nx.Graph()
         nx.add_path(tree, [signals["A0"][0], ("poly", (300, 900)), ("poly_contact", (300, 1200)),
                            ("metal1", (300, 1200)), ("metal1", (600, 1200)), ("metal1", (900, 1200)),
                            ("virtual_pin", "A0", 0)])
-        nx.add_path(tree, [("metal1", (600, 1200)), ("via1", (600, 1200)), ("metal2", (600, 1200)), landing])
         return {"A0": tree, "VDD": nx.Graph(), "VSS": nx.Graph()}
 
     routing, signals = ruled_graph()
     signals.update({"VDD": [], "VSS": []})
-    rules = {"pins": {"A0": [900, 1200]}, "touch": {"A0": 1200}}
-    trees = lclayout_run.ruled(route, rules)(None, routing, signals, {}, {})
+    lclayout_run.ruled(route, {"pins": {"A0": [900, 1200]}})(None, routing, signals, {}, {})
     assert seen["pin"] == [(900, 1200)]
     assert seen["weights"] == {lclayout_run.PIN_WEIGHT}
-    assert seen["landing"] == [300, 600, 900]
-    assert ("metal2", (600, 1200)) in trees["A0"] and ("virtual", "A0", "landing") not in trees["A0"]
 
 
 def test_an_ends_net_reaches_the_outermost_node_of_its_row():
@@ -172,13 +166,6 @@ def test_a_pin_that_cannot_sit_at_its_place_fails():
     signals.update({"VDD": [], "VSS": []})
     with pytest.raises(RuntimeError, match="no pin of A0"):
         lclayout_run.ruled(lambda *args: {}, {"pins": {"A0": [1500, 1200]}})(None, routing, signals, {}, {})
-
-
-def test_a_touch_row_without_metal2_fails():
-    routing, signals = ruled_graph()
-    signals.update({"VDD": [], "VSS": []})
-    with pytest.raises(RuntimeError, match="no Metal2 row"):
-        lclayout_run.ruled(lambda *args: {}, {"touch": {"A0": 2100}})(None, routing, signals, {}, {})
 
 
 def test_an_unknown_routing_rule_fails():
