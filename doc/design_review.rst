@@ -96,7 +96,7 @@ The architecture of the Fendo library and its encoder block was read before any 
      - The two ``dpe`` constraint runs move P0 near the falling edge of CLK and watch EP7, but an early P0 there disturbs EP0 rather than EP7, and setup is never exercised. Setup fails at the rising edge, where P0 rising just before CLK leaves !P0 high and EP7 rises falsely.
      - serious
      - Setup is tested by raising P0 around the rising edge of CLK with P7 high and watching EP7. Hold is tested around the falling edge, watching EP0 when P0 rises and EP7 when P0 falls.
-     - ``dpe8_1`` is drawn, and signoff's logic check passes on its extracted netlist in all 512 vector cases at tt and ss, but its Pi setup and hold runs are not written yet, and ``dpe4_1`` is not built. The case stands in the pending list until then.
+     - ``dpe8_1`` is drawn, and signoff's logic check passes on its extracted netlist in all 512 vector cases at tt and ss with CLK high for 6 ns a vector, but its Pi setup and hold runs are not written yet, and ``dpe4_1`` is not built. The case stands in the pending list until then.
 
 Row-ready pins and ``dpe8_1`` slices
 ------------------------------------

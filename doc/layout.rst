@@ -136,7 +136,7 @@ dpe8_1 in slices
 
 ``fendo.dpe`` renders the schematic of the whole cell and lclayout's deck of three slices from ``fendo/templates/dpe.spice.j2`` and ``cells/dpe8_1/sizing.toml``. The first slice holds the footer, the LA device and bit 0, each middle slice holds one bit, and the last slice holds bit 7, which needs no chain device and no input inverter. A bit is its precharge, a keeper of two devices in series, the output inverter, the select device from its dynamic node to the chain, the chain device driven by the inverted input, and the input inverter.
 
-A single minimum keeper (0.15 um at 0.13 um) held the dynamic node of EP7 at 0.82 V against the ten devices in series at ss in a schematic run, and EP5 rose only after 1.67 ns. Two in series let EP7 rise 0.90 ns after CLK (23.4 fF load). lclayout draws only minimum-length gates, so every bit has the stacked keeper, which costs one pMOS column a slice.
+A single minimum keeper (0.15 um at 0.13 um) held the dynamic node of EP7 at 0.82 V against the ten devices in series at ss in a schematic run, and EP5 rose only after 1.67 ns. Two in series let EP7 rise 0.90 ns after CLK (23.4 fF load). That figure is of the schematic. The extracted cell is slower, and at ss it does not raise EP6 or EP7 (P6 or P7 alone high) within the 1 ns evaluation of a 2 ns clock, so it fails at that clock there. signoff's logic check holds CLK high for 6 ns a vector. lclayout draws only minimum-length gates, so every bit has the stacked keeper, which costs one pMOS column a slice.
 
 ``tools/dpe_place.py`` writes the slice placements (``cells/dpe8_1/slices``). Each chain node shared with a neighbour has a diffusion in the slice's edge column, and its pad sits at y = 0.84 um, so ``fendo.join`` joins two slices with one Metal1 box of 0.90 by 0.30 um. The clock ends on Metal1 at y = 2.31 um in the same edge columns and is joined across each slice edge by a second such box, so the cell has nothing above Metal2 (Clock on Metal1, below). Until 2026-12-21 the clock of each slice reached Metal2 on the row y = 2.31 um instead, and ``fendo.join`` laid a Metal3 spine over the whole cell with a Via2 and a Metal2 landing of the minimum area on each slice's node. The LEF wrote the spine as an obstruction and CLK's pin as its Metal1 pads and Metal2 landings (see the probe below).
 
@@ -191,7 +191,7 @@ lclayout's own router, given the pins and the landing through ``fendo.lclayout_r
 
 ``fendo.join`` also fills the gaps under 0.21 um between Metal2 shapes of one net, because lclayout keeps nets apart but not two pads of one net (the clock's landing 0.42 um above its own via gave M2.b in every middle slice of the spine drawing), and snaps the joined layers to the 5 nm grid, because lclayout left two Metal2 corners of the first slice 1 nm off it.
 
-The joined cell with the spine was 78 sites (37.44 um, 141.5 um2), two sites more than the Yosys mapping of the same function on the kit's cells (76 sites), so the area stays on the pending list. In ``signoff run`` of 2026-12-20 it passed drc, lvs, pex, lef, original and abutment, the logic check passed on all 1,536 vectors (512 cases) at tt and ss in 325 s, and both layout faults (P0 and P7 swapped, the select device of EP7 without its chain contact) failed lvs as they must. In Magic's extraction of the CI run of ``1fc117d`` the chain nodes c1 to c6 carry 1.20 fF to 1.22 fF each, c0 0.63 fF and c7 0.29 fF, CLK 7.8 fF, and the wiring of the whole cell 44.19 fF. It has no Liberty yet.
+The joined cell with the spine was 78 sites (37.44 um, 141.5 um2), two sites more than the Yosys mapping of the same function on the kit's cells (76 sites), so the area stays on the pending list. In ``signoff run`` of 2026-12-20 it passed drc, lvs, pex, lef, original and abutment, the logic check passed on all 1,536 vectors (512 cases) at tt and ss with CLK high for 6 ns a vector, in 325 s, and both layout faults (P0 and P7 swapped, the select device of EP7 without its chain contact) failed lvs as they must. In Magic's extraction of the CI run of ``1fc117d`` the chain nodes c1 to c6 carry 1.20 fF to 1.22 fF each, c0 0.63 fF and c7 0.29 fF, CLK 7.8 fF, and the wiring of the whole cell 44.19 fF. It has no Liberty yet.
 
 The first run of ``fendo.probe`` on the joined cell found no access point for P1 in every case that it reached before it was stopped after 11 minutes. All three slices were then routed again with each input pin on a poly contact of its own, clear of other nets' Metal2 and Via1 within 0.30 um across and 0.42 um up or down, as ``dor8_1`` is (the middle slice feasible after 666 s on 3 workers). The first pass of the probe on that drawing stopped no instance at P0 to P7, but found no access point for LA in 49 of the first 60 cases, at about 9 s each, before it was stopped. LA's pad sat 0.36 um from the clock's Metal2 landing that ``fendo.join`` adds in the first slice, which lies outside the graph node that the window sees. The first slice was then routed with other nets' Metal2 and Via1 kept 0.75 um across and 0.63 um up or down from LA's pin (feasible after 360 s on 4 workers), and that drawing passed drc and lvs. A probe pass on it had named no pin after 14 minutes of pin access, against about 3 minutes for ``dor8_1``.
 
